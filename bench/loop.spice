@@ -1,0 +1,51 @@
+AMIDRA open-loop gain and phase margin
+* ============================================================================
+* loop.spice -- main loop broken at INN
+* ============================================================================
+
+.include ../spice/amidra.spice
+.include sar_sampler.spice
+
+.param rng=1 vcm=0.9 cload=10p sample=1
+
+* ----------------------------------------------------------------------------
+* Supplies and reference
+* ----------------------------------------------------------------------------
+
+VDD   vdd    0 {vdd}
+VAUX  aux    0 {vdd}
+IREF  aux    ibias 1u
+VRNG  rng_in 0 {rng*vdd}
+VSMP  sample 0 {sample*vdd}
+VPRV  vpreset 0 0.9
+
+* ----------------------------------------------------------------------------
+* Buffer with the loop broken at INN
+* ----------------------------------------------------------------------------
+
+VIN   in     0 {vcm}
+RIN   in     inp 1k
+XDUT  vdd 0 ibias rng_in inp inn out amidra
+
+* DC feedback through the choke, AC drive through the coupling capacitor
+LFB   out    inn 1g
+CAC   inn    drive 1
+VAC   drive  0 dc 0 ac 1
+
+XSMP  out    top aux 0 sample 0 vpreset sar_sampler cload={cload}
+
+.control
+ac dec 40 1 2g
+let loop_gain = -v(out)/v(inn)
+let magnitude = db(loop_gain)
+let phase = 180/pi*cph(loop_gain)
+meas ac m_gain find magnitude at=1
+meas ac m_ugf when magnitude=0
+meas ac m_phase find phase when magnitude=0
+let pm = 180 + m_phase
+let ugf_mhz = m_ugf/1e6
+echo gain_db = $&m_gain
+echo ugf_mhz = $&ugf_mhz
+echo pm_deg = $&pm
+.endc
+.end

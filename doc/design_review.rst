@@ -1,0 +1,197 @@
+.. ============================================================================
+.. design_review.rst -- design review findings and coverage
+.. ============================================================================
+
+==============================
+AMIDRA Design Review Findings
+==============================
+
+AMIDRA is a super class AB unity-gain buffer in the SKY130 PDK. Its plan was
+checked against the requirements by reviewers who had no part in writing it.
+Each fault was found by working a concrete case by hand at the worst corner,
+and nothing was simulated during the review, so every figure below is a hand
+estimate. The plan was then corrected, and no specification limit was eased.
+Each finding is listed with the testbench row or run that covers it. The
+results of those rows are kept in the results table of the README.
+
+1. Serious findings
+===================
+
+The first review found seven faults that would have made the buffer miss a
+limit or fail outright.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, -40 C, 1.6 V with INP = OUT = 1.05 V, a long pfet_01v8 load M6
+       needs about 1.20 V of V_SG and leaves V_A near 0.40 V, while X sits at
+       0.36 to 0.41 V. The input pair M1, M2 (nfet_01v8_lvt) enters triode,
+       gain drops to about 32 dB and the rising edge takes about 0.8 us.
+     - serious
+     - M6, M7 and M8 become short pfet_01v8 devices (L = 0.18 um) in weak
+       inversion with V_SG6 near 1.02 V. The lost gain is recovered by the
+       cascodes of R3.
+     - Own rows headroom_fast and headroom_lp, then gain_fast, gain_lp,
+       settle_fast and settle_lp at ss_cold.
+   * - R2
+     - With an nfet_01v8 level shifter M5, V_Y = V_GS4 + V_GS5 is 1.52 to
+       1.65 V at rest at ss, -40 C, 1.6 V (body effect adds 0.14 V). The PMOS
+       Ib source drops out of saturation and the FVF loop gain collapses, so
+       M4 cannot sink the boosted current during a step.
+     - serious
+     - M5 is changed to nfet_01v8_lvt, and M4 is made wide and biased in weak
+       inversion at rest.
+     - The VDD - V_Y term of the headroom rows, fvf_pm, and settle_fast at
+       the 1.6 V corners.
+   * - R3
+     - With plain mirrors the open-loop DC gain misses at ff_hot. The ratio
+       k = gm7 R is set for phase margin at ss_cold and falls to about 0.58
+       of that value at ff_hot, which gives about 40 dB against 46 dB.
+     - serious
+     - Cascodes M7c, M8c (pfet_01v8) and M9c, M10c (nfet_01v8) are added,
+       biased from amidra_bias, with the mirrors kept at 1:1.
+     - gain_fast and gain_lp at ff_hot with vcm = 1.05 V.
+   * - R4
+     - Sizing M6 and M7 at 40 um² each for offset put 180 to 190 fF on node
+       A against a 140 fF budget, which also assumed gm1 = gm7 where the PDK
+       gives a ratio of 1.38. GBW / p_A came out at 0.62 (tt) and 1.13
+       (ss_cold), or 43 to 55 deg of margin.
+     - serious
+     - M6 and M7 are short devices of a few um², k is set near 2.5 at
+       ss_cold, and C_out (about 3 pF of cap_mim_m3_1 at OUT) is kept. Every
+       budget uses the PDK's gm/Id, and the offset budget is halved because
+       the FVF drive halves the share of each lvt device.
+     - pm_fast and pm_lp (5 and 20 pF, vcm at both ends, every corner),
+       offset_fast and offset_lp.
+   * - R5
+     - A PMOS range switch across the low-power resistor segment never turns
+       on, because node C sits at 0.40 to 1.01 V, below the pfet_01v8
+       threshold. The fast range keeps R near 56 kOhm, k reaches 10 to 11.7
+       and the loop oscillates.
+     - serious
+     - The switch becomes a transmission gate in which the NMOS
+       (nfet_01v8_lvt, gate FAST) carries the current, held to 5 % of the
+       fast segment or less.
+     - Own rows rac_fast, rac_lp and switch_share, and pm_fast at every
+       corner.
+   * - R6
+     - The sampling switch of the testbench, with gates at VSS and VDD, has
+       both halves below threshold at 0.9 V at ss, -40 C, 1.6 V. R_on is 21
+       to 82 kOhm, and even an ideal buffer would miss 0.1 % in 300 ns.
+     - serious
+     - The SAR's switch is modelled in one include (the SAR sampler) with a
+       bootstrapped NMOS gate (V(IN) + VDD through 2 kOhm). It is sized from
+       ``make ron`` for 500 Ohm or less over 0.75 to 1.05 V at every corner,
+       and the function testbench also acquires 0.85, 0.90 and 0.95 V.
+     - ``make ron`` (worst case 197 Ohm at ss, 1.45 V, 70 C, schematic), then
+       step and function at ss_cold.
+   * - R7
+     - The falling edge of RNG was never tested. When RNG falls after an
+       acquisition, R rises at once while I7 is still 12 uA, which puts k near
+       11.7 with only C_out on the output.
+     - serious
+     - The function testbench runs acquisition, RNG fall, a low-power
+       interval, RNG rise and acquisition at every corner. If OUT rings in the
+       low-power interval, amidra_bias will delay the opening of the segment
+       switch.
+     - function_tt, function, and own row lp_ripple (peak-to-peak of OUT in
+       the low-power interval).
+
+The headroom rows report the smallest V_DS minus an estimated V_DSsat over
+M1, M3, M4, the FVF current sources and the output devices. This margin must
+be at least 50 mV with vcm at 0.75 and 1.05 V at every corner. The fvf_pm row
+requires at least 45 deg of phase margin in each FVF loop. The offset rows
+take the sigma of 30 mismatch samples with fixed seeds, and the rac rows
+measure the A-to-C resistance of the load in each range at every corner.
+
+The cascode output stage of R3 follows the route to higher gain named in
+Lopez-Martin et al., "Low-Voltage Super Class AB CMOS OTA Cells With Very High
+Slew Rate and Power Efficiency", IEEE JSSC, 2005, Section IV.
+
+2. Minor findings
+=================
+
+The first review also found four points that did not break a limit but
+needed a correction or a confirmation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The plan stated that Gm is multiplied by 2 and by 2 gm7 R. The correct
+       expression is Gm = 2 k gm1, with 2 for the FVF drive and k for the
+       LCMFB.
+     - minor
+     - The text was corrected.
+     - None, as the error was in the text only.
+   * - M2
+     - In the low-power range gm7/Id is about 17.4 at 1.5 uA, so 56 kOhm
+       gives k near 1.5 rather than 2.5. Settling is 0.8 to 1.2 us, which is
+       inside the 2.5 us limit.
+     - minor
+     - The design target is set to 1.2 us, and the low-power resistor is
+       sized for the wanted k.
+     - settle_lp
+   * - M3
+     - The CPU budget was checked at about 150 runs and 55 core-minutes, or
+       about 7 minutes on 8 cores. It holds.
+     - minor
+     - Fault cases are aimed at the short testbenches and never at the model
+       testbench.
+     - Duration of the CI run.
+   * - M4
+     - Power-up was checked for a stuck state with and without IBIAS. None
+       exists, because every current is derived from IBIAS and there is no
+       self-biased loop.
+     - minor
+     - No change is needed.
+     - The function testbench, which starts from VDD = 0.
+
+3. Second review
+================
+
+A second review of the corrected plan found two cases in which a faulty
+buffer would still pass, and both are rated serious for that reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Only amidra_bias and amidra_core were to be drawn and checked by DRC
+       and LVS. The decks join the extracted leaves through the hand-written
+       top netlist, so a crossed FVF join (GD_a to G_a, GD_b to G_b) or a
+       missing cascode bias, range or supply line in the drawn top would pass
+       every row.
+     - serious
+     - The top cell amidra is also drawn and checked by DRC and LVS, and rows
+       that need extraction run on its extracted netlist.
+     - Open. The layout is not built yet, the rule is stated in the layout
+       description and the case is on the pending list.
+   * - S2
+     - err_lsb compares each 300 ns acquisition only with a 3 us acquisition
+       of the same level and never with INP. An output stuck near VSS after
+       RNG goes high, low and high again (the 0.75 V preset discharges to 0 V
+       in both) gives err_lsb = 0 and passes.
+     - serious
+     - The function testbench also reports the worst distance between each
+       3 us acquisition and its INP level, limited to 10 mV at every corner.
+     - Own row function_follow.
