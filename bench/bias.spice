@@ -40,11 +40,11 @@ Vsink2 sink2 0   pwl(0 0 1u 0.6)
 * ----------------------------------------------------------------------------
 
 * The M7 gate is servoed so that the stack carries the Ib drawn by Xload7
-* with its drain held within a few mV of 1.05 V, as the core loop does. Cout7
+* with its drain held within 10 mV of 1.05 V, as the core loop does. Cout7
 * sets the dominant pole of that servo loop.
 Xm7     mid7  gate7 vdd  vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xm7c    out7  vbpc  mid7 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5  ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xload7  out7  vbn   0    0   sky130_fd_pr__nfet_01v8 w=4  l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xload7  out7  vbn   0    0   sky130_fd_pr__nfet_01v8 w=2  l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58  m=2
 Bservo7 gate7 0     v = max(0, min(v(vdd), v(vdd) - 0.9 + 50*(v(out7) - 1.05)))
 Cout7   out7  0     100p
 
@@ -63,45 +63,33 @@ Vout10  out10 0     pwl(0 0 1u 0.75)
 * Measurements
 * ----------------------------------------------------------------------------
 
-* Margins are taken against a fixed 100 mV saturation voltage, which is the
-* weak-inversion value and reads optimistic in the fast range.
+* Figures are averaged over the last 1 us. Margins are taken against a fixed
+* 100 mV saturation voltage. The model's vdsat of M7 and M10 reaches about
+* 140 mV in the hot corners of the fast range, so there the margins read up
+* to 40 mV optimistic.
 .tran 10n 20u
 
 .control
 run
-let vsd7   = v(vdd) - v(mid7)
-let vsd7c  = v(mid7) - v(out7)
-let vds10c = v(out10) - v(mid10)
+linearize
+let last  = length(time) - 1
+let first = last - 100
 
-meas tran idd_a    avg i(vdd_bias)   from=19u to=20u
-meas tran ib_a     avg i(vsrc1)      from=19u to=20u
-meas tran ils_a    avg i(vsink1)     from=19u to=20u
-meas tran i10_a    avg i(vout10)     from=19u to=20u
-meas tran vsd7_v   avg vsd7          from=19u to=20u
-meas tran vsd7c_v  avg vsd7c         from=19u to=20u
-meas tran vds10_v  avg v(mid10)      from=19u to=20u
-meas tran vds10c_v avg vds10c        from=19u to=20u
-meas tran vfast_v  avg v(fast_line)  from=19u to=20u
-meas tran vfastb_v avg v(fast_b_line) from=19u to=20u
-meas tran vibias_v avg v(ibias)      from=19u to=20u
-meas tran vbpc_v   avg v(vbpc)       from=19u to=20u
-meas tran vbnc_v   avg v(vbnc)       from=19u to=20u
-
-let idd_ua           = idd_a * 1e6
-let ib_ua            = ib_a * 1e6
-let ils_ua           = -ils_a * 1e6
-let i10_ua           = -i10_a * 1e6
-let vsd7_mv          = vsd7_v * 1e3
-let vsd7_margin_mv   = vsd7_mv - 100
-let vsd7c_margin_mv  = vsd7c_v * 1e3 - 100
-let vds10_mv         = vds10_v * 1e3
-let vds10_margin_mv  = vds10_mv - 100
-let vds10c_margin_mv = vds10c_v * 1e3 - 100
-let vfast            = vfast_v
-let vfast_b          = vfastb_v
-let vibias           = vibias_v
-let vbpc             = vbpc_v
-let vbnc             = vbnc_v
+let idd_ua           =  mean(i(vdd_bias)[first,last]) * 1e6
+let ib_ua            =  mean(i(vsrc1)[first,last]) * 1e6
+let ils_ua           = -mean(i(vsink1)[first,last]) * 1e6
+let i10_ua           = -mean(i(vout10)[first,last]) * 1e6
+let vsd7_mv          =  mean(v(vdd)[first,last] - v(mid7)[first,last]) * 1e3
+let vsd7_margin_mv   =  vsd7_mv - 100
+let vsd7c_margin_mv  =  mean(v(mid7)[first,last] - v(out7)[first,last]) * 1e3 - 100
+let vds10_mv         =  mean(v(mid10)[first,last]) * 1e3
+let vds10_margin_mv  =  vds10_mv - 100
+let vds10c_margin_mv =  mean(v(out10)[first,last] - v(mid10)[first,last]) * 1e3 - 100
+let vfast            =  mean(v(fast_line)[first,last])
+let vfast_b          =  mean(v(fast_b_line)[first,last])
+let vibias           =  mean(v(ibias)[first,last])
+let vbpc             =  mean(v(vbpc)[first,last])
+let vbnc             =  mean(v(vbnc)[first,last])
 
 echo idd_ua = $&idd_ua
 echo ib_ua = $&ib_ua

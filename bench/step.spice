@@ -15,9 +15,10 @@ AMIDRA full-range step settling
 
 VDD   vdd    0 {vdd}
 VSS   vss    0 0
-VREF  vref   0 {vdd}
-IREF  vref   ibias 1u
+VAUX  aux    0 {vdd}
+IREF  aux    ibias 1u
 VRNG  rng_in 0 {rng*vdd}
+VPRV  vpreset 0 0.9
 * carries the half period into the control block, in us
 RHALF half   0 {half*1e6}
 
@@ -29,7 +30,7 @@ VIN   in     0 pwl(0 0.75 {half} 0.75 {half+1n} 1.05 {2*half} 1.05 {2*half+1n} 0
 RIN   in     inp 1k
 XDUT  vdd vss ibias rng_in inp out out amidra
 VLD   out    load 0
-XSMP  load top vdd 0 vdd 0 0 sar_sampler cload={cload}
+XSMP  load   top aux 0 aux 0 vpreset sar_sampler cload={cload}
 
 .control
 let half = @rhalf[resistance]*1e-6

@@ -20,8 +20,8 @@ XM6B B   C   VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.6
 XRFA A   MA  VSS sky130_fd_pr__res_high_po w=0.69 l=31
 * low-power segment, shorted in the fast range
 XRLA MA  C   VSS sky130_fd_pr__res_high_po w=0.69 l=180
-XSNA MA  FAST   C   VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=21 ps=21
-XSPA MA  FAST_B C   VDD sky130_fd_pr__pfet_01v8     w=2  l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XSNA MA  FAST   C   VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XSPA MA  FAST_B C   VDD sky130_fd_pr__pfet_01v8     w=30 l=0.15 ad=8.7 as=8.7 pd=60.6 ps=60.6
 
 * ----------------------------------------------------------------------------
 * Resistors, B side
@@ -29,7 +29,7 @@ XSPA MA  FAST_B C   VDD sky130_fd_pr__pfet_01v8     w=2  l=0.15 ad=0.58 as=0.58 
 
 XRFB B   MB  VSS sky130_fd_pr__res_high_po w=0.69 l=31
 XRLB MB  C   VSS sky130_fd_pr__res_high_po w=0.69 l=180
-XSNB MB  FAST   C   VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=21 ps=21
-XSPB MB  FAST_B C   VDD sky130_fd_pr__pfet_01v8     w=2  l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XSNB MB  FAST   C   VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XSPB MB  FAST_B C   VDD sky130_fd_pr__pfet_01v8     w=30 l=0.15 ad=8.7 as=8.7 pd=60.6 ps=60.6
 
 .ends amidra_load
