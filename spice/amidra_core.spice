@@ -32,6 +32,6 @@ XLD VDD VSS A B C FAST FAST_B amidra_load
 XOS VDD VSS A B OUT VBPC VBNC amidra_output
 
 * holds the loop stable with the sampling switch open
-XCO OUT VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCO OUT VSS sky130_fd_pr__cap_mim_m3_1 w=46 l=46
 
 .ends amidra_core
