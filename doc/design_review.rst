@@ -65,7 +65,7 @@ limit or fail outright.
        (ss_cold), or 43 to 55 deg of margin.
      - serious
      - M6 and M7 are short devices of a few um², k is set near 2.5 at
-       ss_cold, and C_out (about 3 pF of cap_mim_m3_1 at OUT) is kept. Every
+       ss_cold, and C_out (cap_mim_m3_1 at OUT, now 4.2 pF) is kept. Every
        budget uses the PDK's gm/Id, and the offset budget is halved because
        the FVF drive halves the share of each lvt device.
      - pm_fast and pm_lp (5 and 20 pF, vcm at both ends, every corner),
