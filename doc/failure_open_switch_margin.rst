@@ -23,6 +23,11 @@ the crossover moves up towards the pole at node A.
 3. Fix
 ------
 
-C_out is 46 um by 46 um (about 4.2 pF). The open-switch margin is now 49.2
-to 55.3 deg and the closed-switch margins stay above 63 deg. The row pm_open
-covers the case at every corner.
+C_out is 46 um by 46 um (about 4.2 pF), which gave 49.2 to 55.3 deg. Adding
+the estimated wire loads inside amidra_core took the worst case back to
+46.5 deg (ss_hot, low-power range), so the fast resistor segment was
+shortened from 31 to 27 um and the low-power segment from 180 to 155 um.
+Settling had room for the lower k (settle_fast 122 ns and settle_lp 499 ns at
+ss_cold). The same runs then gave 50.7 to 55.6 deg with the switch open and at
+least 65 deg with it closed. The row pm_open covers the case at every
+corner.

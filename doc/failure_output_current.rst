@@ -32,5 +32,7 @@ M7 and M8 are 24 um wide, which brings them back to about Ib (10.5 uA and
 164 uS at tt). The fast resistor segment is 31 um long (about 15 kOhm) and
 the low-power segment 180 um (about 85 kOhm), for k near 2.5 in both ranges.
 The loop testbench then gave 12.6 MHz (fast) and 1.3 MHz (low-power) into
-10 pF at tt. The rows settle_fast, settle_lp, pm_fast and pm_lp cover the
+10 pF at tt. The segments were later shortened to 27 and 155 um for the
+margin with the sampling switch open (see "Low phase margin with the sampling
+switch open"). The rows settle_fast, settle_lp, pm_fast and pm_lp cover the
 sizes at every corner.

@@ -31,4 +31,11 @@ XMLS GD  VBN VSS VSS sky130_fd_pr__nfet_01v8     w=2  l=2    ad=0.58 as=0.58 pd=
 * makes Y the dominant pole of the FVF loop
 XCC  Y   VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+
+CWY  Y   VSS 5f
+CWGD GD  VSS 5f
+
 .ends amidra_fvf
