@@ -49,17 +49,20 @@ VTB   g_b    gd_b dc 0 ac 0
 ITB   0      g_b  dc 0 ac 0
 
 .control
-* T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(driver)/v(gate), Ti = i(VT)/(1 - i(VT))
-
-* loop A
+* loop A, voltage then current injection
 alter @vta[acmag] = 1
 ac dec 40 10 10g
 let tv = -v(gd_a)/v(g_a)
 alter @vta[acmag] = 0
 alter @ita[acmag] = 1
 ac dec 40 10 10g
-let ti = i(vta)/(1 - i(vta))
-let loop_a = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tian_tv = ac1.tv
+let tian_ti = i(vta)/(1 - i(vta))
+.include measure/tian.inc
+.include measure/margin.inc
+echo loop_gain_db = $&margin_gain_db
+echo ugf_mhz = $&margin_ugf_mhz
+echo pm_deg = $&margin_pm_deg
 alter @ita[acmag] = 0
 
 * loop B
@@ -69,23 +72,12 @@ let tv = -v(gd_b)/v(g_b)
 alter @vtb[acmag] = 0
 alter @itb[acmag] = 1
 ac dec 40 10 10g
-let ti = i(vtb)/(1 - i(vtb))
-let loop_b = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
-
-* margins
-let magnitude_a = db(ac2.loop_a)
-let phase_a = 180/pi*cph(ac2.loop_a)
-let magnitude_b = db(loop_b)
-let phase_b = 180/pi*cph(loop_b)
-meas ac m_gain_a find magnitude_a at=10
-meas ac m_phase_a find phase_a when magnitude_a=0
-meas ac m_gain_b find magnitude_b at=10
-meas ac m_phase_b find phase_b when magnitude_b=0
-let pm_a = 180 + m_phase_a
-let pm_b = 180 + m_phase_b
-echo loop_gain_db = $&m_gain_a
-echo pm_deg = $&pm_a
-echo loop_gain_db = $&m_gain_b
-echo pm_deg = $&pm_b
+let tian_tv = ac3.tv
+let tian_ti = i(vtb)/(1 - i(vtb))
+.include measure/tian.inc
+.include measure/margin.inc
+echo loop_gain_db = $&margin_gain_db
+echo ugf_mhz = $&margin_ugf_mhz
+echo pm_deg = $&margin_pm_deg
 .endc
 .end

@@ -37,15 +37,9 @@ XSMP  out    top aux 0 sample 0 vpreset sar_sampler cload={cload}
 .control
 ac dec 40 1 2g
 let loop_gain = -v(out)/v(inn)
-let magnitude = db(loop_gain)
-let phase = 180/pi*cph(loop_gain)
-meas ac m_gain find magnitude at=1
-meas ac m_ugf when magnitude=0
-meas ac m_phase find phase when magnitude=0
-let pm = 180 + m_phase
-let ugf_mhz = m_ugf/1e6
-echo gain_db = $&m_gain
-echo ugf_mhz = $&ugf_mhz
-echo pm_deg = $&pm
+.include measure/margin.inc
+echo gain_db = $&margin_gain_db
+echo ugf_mhz = $&margin_ugf_mhz
+echo pm_deg = $&margin_pm_deg
 .endc
 .end

@@ -20,7 +20,7 @@ IREF  aux    ibias 1u
 VRNG  rng_in 0 {rng*vdd}
 VPRV  vpreset 0 0.9
 * carries the half period into the control block, in us
-RHALF half   0 {half*1e6}
+RHALF nhalf  0 {half*1e6}
 
 * ----------------------------------------------------------------------------
 * Stimulus and load
@@ -33,41 +33,41 @@ VLD   out    load 0
 XSMP  load   top aux 0 aux 0 vpreset sar_sampler cload={cload}
 
 .control
-let half = @rhalf[resistance]*1e-6
-let tstop = 3*half
-let t1 = half
-let t2 = 2*half
-let t1e = t1 + 300n
-let t2e = t2 + 300n
-let t2f = t2 - 2n
-let t3f = tstop - 2n
-tran 0.5n $&tstop 0 1n
+let half_period = @rhalf[resistance]*1e-6
+let stop_time = 3*half_period
+let band = 0.3m
+tran 0.5n $&stop_time 0 1n
+let probe = v(top)
 
 * rising edge
-meas tran m_final_rise find v(top) at=$&t2f
-let err = abs(v(top) - m_final_rise) - 0.3m
-meas tran m_exit_rise when err=0 cross=last from=$&t1 to=$&t2f
-let settle_rise = (m_exit_rise - t1)*1e9
+let edge_time = half_period
+let end_time = 2*half_period
+.include measure/settle.inc
+let settle_rise_ns = edge_settle_ns
 
 * falling edge
-meas tran m_final_fall find v(top) at=$&t3f
-let err = abs(v(top) - m_final_fall) - 0.3m
-meas tran m_exit_fall when err=0 cross=last from=$&t2 to=$&t3f
-let settle_fall = (m_exit_fall - t2)*1e9
+let edge_time = 2*half_period
+let end_time = 3*half_period
+.include measure/settle.inc
+let settle_fall_ns = edge_settle_ns
 
-let settle_ns = max(settle_rise, settle_fall)
-echo settle_rise_ns = $&settle_rise
-echo settle_fall_ns = $&settle_fall
+let settle_ns = max(settle_rise_ns, settle_fall_ns)
+echo settle_rise_ns = $&settle_rise_ns
+echo settle_fall_ns = $&settle_fall_ns
 echo settle_ns = $&settle_ns
 
-* current efficiency, load current over the pin current delivering it
-meas tran m_ipk_rise max i(vld) from=$&t1 to=$&t1e
+* current efficiency, peak load current over the supply pin delivering it
+let rise_window = half_period + 300n
+let fall_window = 2*half_period + 300n
+let rise_start = half_period
+let fall_start = 2*half_period
+meas tran m_ipk_rise max i(vld) from=$&rise_start to=$&rise_window
 let ilevel = 0.9999*m_ipk_rise
-meas tran m_tpk_rise when i(vld)=$&ilevel cross=1 from=$&t1 to=$&t1e
+meas tran m_tpk_rise when i(vld)=$&ilevel cross=1 from=$&rise_start to=$&rise_window
 meas tran m_isup_rise find i(vdd) at=$&m_tpk_rise
-meas tran m_ipk_fall min i(vld) from=$&t2 to=$&t2e
+meas tran m_ipk_fall min i(vld) from=$&fall_start to=$&fall_window
 let ilevel = 0.9999*m_ipk_fall
-meas tran m_tpk_fall when i(vld)=$&ilevel cross=1 from=$&t2 to=$&t2e
+meas tran m_tpk_fall when i(vld)=$&ilevel cross=1 from=$&fall_start to=$&fall_window
 meas tran m_isup_fall find i(vss) at=$&m_tpk_fall
 let ce_rise = abs(m_ipk_rise/m_isup_rise)
 let ce_fall = abs(m_ipk_fall/m_isup_fall)

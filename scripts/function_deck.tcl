@@ -137,28 +137,15 @@ XSMP  out    top vdd 0 sample preset vpreset sar_sampler cload={cload}
 
 puts $deck ".control
 tran 2n [time_text $stop] 0 2n
-compose close  values [join [lmap time $read_times {format %.3fe-6 $time}]]
-compose level  values [join $read_levels]
-let early_lsb = 0
-let final_mv = 0
-let index = 0
-while index < length(close)
-  let t_early = close\[index\] + [format %.3fe-6 $early_us]
-  let t_final = close\[index\] + [format %.3fe-6 $sample_time] - 20n
-  meas tran m_early find v(top) at=\$&t_early
-  meas tran m_final find v(top) at=\$&t_final
-  let error_lsb = abs(m_early - m_final) / [format %.4fe-3 $lsb_mv]
-  let error_mv = abs(m_final - level\[index\]) * 1e3
-  if error_lsb > early_lsb
-    let early_lsb = error_lsb
-  end
-  if error_mv > final_mv
-    let final_mv = error_mv
-  end
-  let index = index + 1
-end
-echo err_lsb = \$&early_lsb
-echo follow_mv = \$&final_mv
+let probe = v(top)
+compose close values [join [lmap time $read_times {format %.3fe-6 $time}]]
+compose level values [join $read_levels]
+let early_time = [format %.3fe-6 $early_us]
+let final_time = [format %.3fe-6 $sample_time] - 20n
+let lsb = [format %.4fe-3 $lsb_mv]
+.include measure/acquisition.inc
+echo err_lsb = \$&err_lsb
+echo follow_mv = \$&follow_mv
 
 * ripple in the low-power interval, from 1 us after RNG falls
 meas tran m_lp_max max v(out) from=[format %.3fe-6 [expr {$rng_fall + 1.0}]] to=[format %.3fe-6 $rng_rise_2]
