@@ -12,7 +12,7 @@ RNG    ?= fast
 SIGNOFF_CORNER = $(or $(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot),$(CORNER))
 RNG_LEVEL      = $(if $(filter fast,$(RNG)),1,$(if $(filter lp,$(RNG)),0,$(error RNG must be fast or lp)))
 
-.PHONY: sim test ron decks check-decks layout lvs pex model clean
+.PHONY: sim test ron decks check-decks measure-tests layout lvs pex model clean
 
 # ----------------------------------------------------------------------------
 # Simulation
@@ -44,8 +44,15 @@ check-decks:
 # Sign-off
 # ----------------------------------------------------------------------------
 
-test: check-decks
+# known answers and garbled input for the testbench measurements
+measure-tests:
 	mkdir -p build
+	signoff run tests/measure.toml 2>&1 | tee build/measure.log
+	@tail -n 1 build/measure.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
+	    { echo "measurement tests ended neither PASS nor OPEN"; exit 1; }
+	tclsh tests/garbled.tcl
+
+test: check-decks measure-tests
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending

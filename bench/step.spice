@@ -38,40 +38,10 @@ let stop_time = 3*half_period
 let band = 0.3m
 tran 0.5n $&stop_time 0 1n
 let probe = v(top)
-
-* rising edge
-let edge_time = half_period
-let end_time = 2*half_period
-.include measure/settle.inc
-let settle_rise_ns = edge_settle_ns
-
-* falling edge
-let edge_time = 2*half_period
-let end_time = 3*half_period
-.include measure/settle.inc
-let settle_fall_ns = edge_settle_ns
-
-let settle_ns = max(settle_rise_ns, settle_fall_ns)
+.include measure/step.inc
 echo settle_rise_ns = $&settle_rise_ns
 echo settle_fall_ns = $&settle_fall_ns
 echo settle_ns = $&settle_ns
-
-* current efficiency, peak load current over the supply pin delivering it
-let rise_window = half_period + 300n
-let fall_window = 2*half_period + 300n
-let rise_start = half_period
-let fall_start = 2*half_period
-meas tran m_ipk_rise max i(vld) from=$&rise_start to=$&rise_window
-let ilevel = 0.9999*m_ipk_rise
-meas tran m_tpk_rise when i(vld)=$&ilevel cross=1 from=$&rise_start to=$&rise_window
-meas tran m_isup_rise find i(vdd) at=$&m_tpk_rise
-meas tran m_ipk_fall min i(vld) from=$&fall_start to=$&fall_window
-let ilevel = 0.9999*m_ipk_fall
-meas tran m_tpk_fall when i(vld)=$&ilevel cross=1 from=$&fall_start to=$&fall_window
-meas tran m_isup_fall find i(vss) at=$&m_tpk_fall
-let ce_rise = abs(m_ipk_rise/m_isup_rise)
-let ce_fall = abs(m_ipk_fall/m_isup_fall)
-let ce = min(ce_rise, ce_fall)
 echo ce_rise = $&ce_rise
 echo ce_fall = $&ce_fall
 echo ce = $&ce

@@ -3,8 +3,10 @@
 * ============================================================================
 * Needs loop_gain, positive at low frequency, in the current AC plot. Leaves
 * margin_gain_db (at the first frequency point), margin_ugf_mhz and
-* margin_pm_deg.
+* margin_pm_deg. Results are cleared first, because a failed measure keeps
+* its old value.
 
+unlet margin_gain_db margin_ugf_mhz margin_pm_deg m_margin_ugf m_margin_phase
 let margin_magnitude = db(loop_gain)
 let margin_phase = 180/pi*cph(loop_gain)
 let margin_gain_db = margin_magnitude[0]

@@ -1,0 +1,66 @@
+# ============================================================================
+# garbled.tcl -- measurements must fail on garbled test input
+# ============================================================================
+
+cd [file dirname [file dirname [file normalize [info script]]]]
+
+set config tests/measure.toml
+
+# case               garble  figure that must not be printed
+set cases {
+    step_known         1       settle_ns
+    step_known         2       settle_ns
+    margin_known       1       pm_deg
+    margin_known       2       pm_again_deg
+    tian_known         1       pm_deg
+    acquisition_known  1       err_lsb
+}
+
+# ----------------------------------------------------------------------------
+# Listed misses, one case, its garble level and the reason a line
+# ----------------------------------------------------------------------------
+
+set listed {}
+if {[file exists tests/misses]} {
+    set channel [open tests/misses r]
+    foreach line [split [read $channel] "\n"] {
+        if {[string trim $line] ne "" && ![string match "#*" $line]} {
+            lappend listed [lindex $line 0]_[lindex $line 1]
+        }
+    }
+    close $channel
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+set failures 0
+foreach {case garble figure} $cases {
+    set out build/tests/garbled/${case}_$garble
+    file delete -force $out
+    catch {exec signoff sim $config $case --corner tt --at garble=$garble --out $out 2>@1} output
+
+    set logs [glob -nocomplain $out/spec/$case/*/run.log]
+    set verdict pass
+    if {[llength $logs] == 0} {
+        set verdict "FAIL (no run log)"
+    }
+    foreach path $logs {
+        set channel [open $path r]
+        set log [read $channel]
+        close $channel
+        if {[regexp -line "^$figure = \[-+0-9.eE\]+\\s*$" $log]} {
+            set verdict "FAIL ($figure printed from garbled input)"
+        }
+    }
+
+    if {$verdict ne "pass" && [lsearch -exact $listed ${case}_$garble] >= 0} {
+        set verdict "listed miss: $verdict"
+    } elseif {$verdict ne "pass"} {
+        incr failures
+    }
+    puts [format "%-20s %-3s %-14s %s" $case $garble $figure $verdict]
+}
+
+exit [expr {$failures > 0}]
