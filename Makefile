@@ -12,7 +12,7 @@ RNG    ?= fast
 SIGNOFF_CORNER = $(or $(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot),$(CORNER))
 RNG_LEVEL      = $(if $(filter fast,$(RNG)),1,$(if $(filter lp,$(RNG)),0,$(error RNG must be fast or lp)))
 
-.PHONY: sim test ron decks check-decks measure-tests layout lvs pex model clean
+.PHONY: sim test ron crossings decks check-decks measure-tests layout lvs pex model clean
 
 # ----------------------------------------------------------------------------
 # Simulation
@@ -24,6 +24,9 @@ sim:
 
 ron:
 	tclsh scripts/ron_sweep.tcl
+
+crossings:
+	tclsh scripts/crossings.tcl
 
 # ----------------------------------------------------------------------------
 # Generated decks
