@@ -57,46 +57,69 @@ ss_cold (1.6 V, -40 C, resistors and capacitors high), ss_hot (1.6 V, 85 C,
 high) and ff_hot (1.98 V, 85 C, low). Rows below the line are the project's
 own, and the two stretch rows gate nothing.
 
-| Row              | Limit        | Unit | tt        | ss_cold   | ss_hot    | ff_hot    |
-|------------------|--------------|------|----------:|----------:|----------:|----------:|
-| settle_fast      | at most 300  | ns   | 76.2      | 112.5     | 88.0      | 72.3      |
-| settle_lp        | at most 2500 | ns   | 365.8     | 460.1     | 404.7     | 333.5     |
-| iq_fast          | at most 130  | uA   | 107.0     |           |           |           |
-| iq_lp            | at most 16   | uA   | 13.73     |           |           |           |
-| pm_fast          | at least 55  | deg  | 68.2      | 71.4      | 68.0      | 69.2      |
-| pm_lp            | at least 55  | deg  | 66.2      | 69.8      | 63.8      | 65.3      |
-| gain_fast        | at least 46  | dB   | 79.0      | 81.0      | 76.4      | 75.1      |
-| gain_lp          | at least 46  | dB   | 81.4      | 82.8      | 80.4      | 78.2      |
-| fvf_pm           | at least 45  | deg  | 73.7      | 77.7      | 74.2      | 73.2      |
-| offset_fast      | at most 4    | mV   | 2.52      |           |           |           |
-| offset_lp        | at most 4    | mV   | 2.43      |           |           |           |
-| function_tt      | at most 1    | LSB  | 0.0003    |           |           |           |
-| function         | at most 1    | LSB  | 0.0003    | 0         | 0         | 0         |
-| model_settle     | at most 15   | %    | pending   | pending   | pending   | pending   |
-| ce_fast          | at least 0.8 |      | 0.21      |           |           |           |
-| settle_fast_1v45 | at most 300  | ns   | 152.3     | 214.4     | 214.4     | 141.5     |
-| headroom_fast    | at least 50  | mV   | 102.8     | 57.9      | 108.1     | 119.6     |
-| headroom_lp      | at least 50  | mV   | 94.1      | 84.8      | 129.9     | 94.3      |
-| rac_fast         | 10 to 20     | kOhm | 15.4      | 16.6      | 18.2      | 13.7      |
-| rac_lp           | 75 to 135    | kOhm | 100.4     | 109.3     | 116.3     | 89.9      |
-| switch_share     | at most 5    | %    | 1.55      | 0.47      | 3.81      | 1.03      |
-| pm_open          | at least 45  | deg  | 50.3      | 53.9      | 49.2      | 49.4      |
-| function_follow  | at most 10   | mV   | 0.037     | 0.026     | 0.043     | 0.065     |
-| lp_ripple        | at most 0.293| mV   | 0         | 0         | 0         | 0         |
+| Row              | Limit         | Unit | tt        | ss_cold   | ss_hot    | ff_hot    |
+|------------------|---------------|------|----------:|----------:|----------:|----------:|
+| settle_fast      | at most 300   | ns   | 85.5      | 121.8     | 97.9      | 82.1      |
+| settle_lp        | at most 2500  | ns   | 382.2     | 483.3     | 420.1     | 347.4     |
+| iq_fast          | at most 130   | uA   | 107.0     |           |           |           |
+| iq_lp            | at most 16    | uA   | 13.73     |           |           |           |
+| pm_fast          | at least 55   | deg  | 69.4      | 72.6      | 69.2      | 70.4      |
+| pm_lp            | at least 55   | deg  | 66.1      | 69.9      | 63.8      | 65.2      |
+| gain_fast        | at least 46   | dB   | 78.0      | 80.0      | 75.4      | 74.1      |
+| gain_lp          | at least 46   | dB   | 80.9      | 82.3      | 79.9      | 77.7      |
+| fvf_pm           | at least 45   | deg  | 73.6      | 77.5      | 74.1      | 73.0      |
+| offset_fast      | at most 4     | mV   | 2.55      |           |           |           |
+| offset_lp        | at most 4     | mV   | 2.44      |           |           |           |
+| function_tt      | at most 1     | LSB  | 0.0003    |           |           |           |
+| function         | at most 1     | LSB  | 0.0003    | 0         | 0         | 0         |
+| model_settle     | at most 15    | %    | pending   | pending   | pending   | pending   |
+| ce_fast          | at least 0.8  |      | 0.20      |           |           |           |
+| settle_fast_1v45 | at most 300   | ns   | 165.5     | 233.2     | 233.2     | 155.0     |
+| headroom_fast    | at least 50   | mV   | 102.8     | 57.9      | 108.1     | 119.6     |
+| headroom_lp      | at least 50   | mV   | 94.1      | 84.8      | 129.9     | 94.3      |
+| rac_fast         | 10 to 20      | kOhm | 13.4      | 14.5      | 16.0      | 12.0      |
+| rac_lp           | 75 to 135     | kOhm | 93.8      | 102.2     | 108.6     | 84.0      |
+| switch_share     | at most 5     | %    | 1.77      | 0.53      | 4.35      | 1.17      |
+| pm_open          | at least 45   | deg  | 49.5      | 54.1      | 48.4      | 48.5      |
+| function_follow  | at most 10    | mV   | 0.042     | 0.029     | 0.048     | 0.073     |
+| lp_ripple        | at most 0.293 | mV   | 0.001     | 0         | 0         | 0         |
 
 The offset rows are the sigma of 30 fixed-seed mismatch samples at tt. The
 quiescent current rows and function_tt are held at tt only, as the
 specification states them. settle_fast_1v45 runs at 1.45 V and 0 and 70 C, so
 its ss_cold and ss_hot columns are the same process at the same conditions.
-ce_fast misses and stands in signoff/pending with its reason. model_settle has
-no model yet. No row has been run on an extracted layout, because none is
-drawn yet.
+For rac_fast the largest value of each corner is given, and for rac_lp the
+only one. ce_fast misses and stands in signoff/pending with its reason.
+model_settle has no model yet. No row has been run on an extracted layout,
+because none is drawn yet.
 
 The sampling switch of the testbench holds at most 500 Ohm over 0.75 to
 1.05 V. `make ron` printed a worst case of 197 Ohm (ss at 1.45 V and 70 C)
 over the four corners and the crossings, on the schematic.
 
-## 3. Getting started
+`make crossings` runs the block testbenches (bias, rload, fvf, headroom, loop,
+step and function) at four crossings outside CI: ss at -40 C and 1.98 V, ff at
+85 C and 1.6 V, and slow transistors with low passives (ss, -40 C, 1.6 V) and
+fast transistors with high passives (ff, 85 C, 1.98 V). In its last run every
+row was met on the schematic except the stretch row ce_fast (0.20 at most).
+The tightest figures were pm_open at 45.6 deg (ss, -40 C, 1.98 V),
+headroom_fast at 51.9 mV (same crossing) and rac_lp at 76.5 kOhm (slow
+transistors with low passives).
+
+## 3. Measurement tests
+
+The testbenches take their measurements from shared include files in
+bench/measure/ (settling and current efficiency, loop margin, the Tian loop
+gain and the acquisition error). tests/measure.toml runs them on synthetic
+decks in tests/cases/ whose answers are known in closed form: exponential
+edges of 10 and 20 ns in both orders, a two-pole loop, a loop broken between a
+loaded driver and a loaded gate, and two acquisitions with set errors in both
+orders. tests/garbled.tcl feeds the same decks a missing edge, a loop without
+crossover and an acquisition past the end of the run, and requires that no
+figure is printed. The headroom, load resistance and ripple figures are plain
+node differences and ngspice measures and have no test of their own.
+
+## 4. Getting started
 
 The typical step response in the fast range runs with
 
@@ -115,11 +138,12 @@ make test
 1.8 V, fast). CORNER takes a corner name or a process (ss maps to ss_cold and
 ff to ff_hot, whose resistor and capacitor corners they carry), and RNG takes
 fast or lp. `make test` checks that the generated function testbench is up to
-date, runs `signoff run signoff/amidra.toml` whole and prints signoff/pending.
-`make ron` runs the switch on-resistance sweep. `make layout`, `make lvs`,
-`make pex` and `make model` stop with a message until those parts exist.
+date, runs the measurement tests, runs `signoff run signoff/amidra.toml` whole
+and prints signoff/pending. `make ron` runs the switch on-resistance sweep and
+`make crossings` the crossings. `make layout`, `make lvs`, `make pex` and
+`make model` stop with a message until those parts exist.
 
-## 4. Tools
+## 5. Tools
 
 The project needs the following tools on PATH.
 
@@ -128,13 +152,13 @@ The project needs the following tools on PATH.
 | signoff | the project's sign-off; only SIGNOFF PASS on its last line is signed off, and SIGNOFF OPEN means that every failure stands in signoff/pending |
 | ngspice | every simulation (version 45, run by signoff)                 |
 | sky130A | the PDK under PDK_ROOT, device models from libs.tech/combined   |
-| tclsh   | the deck generator and the on-resistance sweep (Tcl 8.6)       |
+| tclsh   | the deck generator, the sweeps and the garbled-input test (Tcl 8.6) |
 | make    | the targets above                                              |
 
 `.ci/run` installs make and Tcl from the Debian packages and expects signoff,
 ngspice and the PDK where the machine provides them.
 
-## 5. Repository layout
+## 6. Repository layout
 
 The repository is organised as follows.
 
@@ -142,11 +166,14 @@ The repository is organised as follows.
 |--------------------------|------------------------------------------------------------|
 | spice/                   | hand-written SPICE, one block a file, amidra.spice on top  |
 | bench/                   | ngspice testbenches and the SAR sampler include            |
-| scripts/                 | the function deck generator and the on-resistance sweep    |
+| bench/measure/           | measurement includes shared by testbenches and tests       |
+| scripts/                 | the function deck generator, the sweeps, crossings.toml    |
+| tests/                   | measurement tests: measure.toml, cases/, garbled.tcl       |
 | signoff/amidra.toml      | sign-off configuration with the project's own rows         |
 | signoff/amidra.limits.toml | locked copy of the specification's limits              |
 | signoff/pending          | every open row and part, with its reason                   |
 | doc/                     | design review, layout plan and design failure notes        |
+| bench/bias.spice         | bias block alone, run by `signoff sim ... bias` and crossings |
 | .ci/run                  | CI entry point                                             |
 
 bench/function.spice is generated by scripts/function_deck.tcl and must not
