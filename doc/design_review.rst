@@ -114,8 +114,9 @@ measure the A-to-C resistance of the load in each range at every corner.
 For R7, a copy of the function testbench with two extra measures was run with
 `signoff sim` at the four corners on the schematic. OUT moved by 7.6 to
 13.0 mV peak-to-peak in the first microsecond after RNG fell and by 3.3 to
-4.5 mV after it rose, and was still within 1 uV from 1 us after the edge, so
-no delay was added to the segment switch.
+4.5 mV after it rose. From 1 us after the fall to the next rise its
+peak-to-peak was at most 1 uV (row lp_ripple), so no delay was added to the
+segment switch.
 
 The cascode output stage of R3 follows the route to higher gain named in
 Lopez-Martin et al., "Low-Voltage Super Class AB CMOS OTA Cells With Very High
