@@ -3,9 +3,6 @@ AMIDRA headroom of the signal-path devices
 * headroom.spice -- drain headroom margins at the input range ends
 * ============================================================================
 
-.include ../spice/amidra.spice
-.include sar_sampler.spice
-
 .param rng=1 vcm=0.9 cload=10p
 
 * Every device of the path is in weak or moderate inversion at rest, so one
@@ -13,25 +10,10 @@ AMIDRA headroom of the signal-path devices
 * node voltages. The saturation voltage is an estimate, not a model output.
 .param vdsat=0.1
 
-* ----------------------------------------------------------------------------
-* Supplies and reference
-* ----------------------------------------------------------------------------
+.include closed_loop.inc
 
-VDD   vdd    0 {vdd}
-VAUX  aux    0 {vdd}
-IREF  aux    ibias 1u
-VRNG  rng_in 0 {rng*vdd}
-VPRV  vpreset 0 0.9
+* carries the saturation voltage into the control block, in mV
 RSAT  sat    0 {vdsat*1e3}
-
-* ----------------------------------------------------------------------------
-* Buffer at the range end
-* ----------------------------------------------------------------------------
-
-VIN   in     0 {vcm}
-RIN   in     inp 1k
-XDUT  vdd 0 ibias rng_in inp out out amidra
-XSMP  out    top aux 0 aux 0 vpreset sar_sampler cload={cload}
 
 .control
 tran 10n 20u 0 10n

@@ -3,29 +3,8 @@ AMIDRA input offset, one mismatch sample
 * offset.spice -- OUT minus INP at mid-range
 * ============================================================================
 
-.include ../spice/amidra.spice
-.include sar_sampler.spice
-
-.param rng=1 cload=10p
-
-* ----------------------------------------------------------------------------
-* Supplies and reference
-* ----------------------------------------------------------------------------
-
-VDD   vdd    0 {vdd}
-VAUX  aux    0 {vdd}
-IREF  aux    ibias 1u
-VRNG  rng_in 0 {rng*vdd}
-VPRV  vpreset 0 0.9
-
-* ----------------------------------------------------------------------------
-* Buffer at 0.9 V
-* ----------------------------------------------------------------------------
-
-VIN   in     0 0.9
-RIN   in     inp 1k
-XDUT  vdd 0 ibias rng_in inp out out amidra
-XSMP  out    top aux 0 aux 0 vpreset sar_sampler cload={cload}
+.param rng=1 vcm=0.9 cload=10p
+.include closed_loop.inc
 
 * Taken from a transient, because a failed operating point would pass
 * silently as a transient one.

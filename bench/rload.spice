@@ -3,30 +3,10 @@ AMIDRA load resistance from A to C
 * rload.spice -- LCMFB resistor and range switch in each range
 * ============================================================================
 
-.include ../spice/amidra.spice
-.include sar_sampler.spice
+.param rng=1 vcm=0.9 cload=10p
+.include closed_loop.inc
 
-.param rng=1 cload=10p
-
-* ----------------------------------------------------------------------------
-* Supplies, reference and range decode
-* ----------------------------------------------------------------------------
-
-VDD   vdd    0 {vdd}
-VAUX  aux    0 {vdd}
-IREF  aux    ibias 1u
-VRNG  rng_in 0 {rng*vdd}
 XBIAS vdd 0 ibias rng_in vbp vbn vbpc vbnc fast fast_b amidra_bias
-
-* ----------------------------------------------------------------------------
-* Buffer at mid-range, for the level of C
-* ----------------------------------------------------------------------------
-
-VPRV  vpreset 0 0.9
-VIN   in     0 0.9
-RIN   in     inp 1k
-XDUT  vdd 0 ibias rng_in inp out out amidra
-XSMP  out    top aux 0 aux 0 vpreset sar_sampler cload={cload}
 
 * ----------------------------------------------------------------------------
 * Load copy with C swept around the buffer's own level

@@ -165,7 +165,7 @@ The repository is organised as follows.
 | Path                     | Contents                                                   |
 |--------------------------|------------------------------------------------------------|
 | spice/                   | hand-written SPICE, one block a file, amidra.spice on top  |
-| bench/                   | ngspice testbenches and the SAR sampler include            |
+| bench/                   | ngspice testbenches, the SAR sampler and shared fixtures   |
 | bench/measure/           | measurement includes shared by testbenches and tests       |
 | scripts/                 | the function deck generator, the sweeps, crossings.toml    |
 | tests/                   | measurement tests: measure.toml, cases/, garbled.tcl       |
