@@ -17,7 +17,7 @@ XMB  Y   VBP VDD VDD sky130_fd_pr__pfet_01v8     w=8  l=1    ad=2.32 as=2.32 pd=
 * Shunt device and level shifter
 * ----------------------------------------------------------------------------
 
-* wide and short, weak inversion at 2 Ib, sinks 6 Ib in a step
+* wide and short, so it sits near weak inversion at 2 Ib and adds little gate load
 XM4  X   G   VSS VSS sky130_fd_pr__nfet_01v8     w=30 l=0.15 ad=8.7  as=8.7  pd=60.6 ps=60.6
 * lvt follower keeps Y below the source's headroom at ss and -40 C
 XM5  VDD Y   GD  VSS sky130_fd_pr__nfet_01v8_lvt w=4  l=1    ad=1.16 as=1.16 pd=8.6  ps=8.6
