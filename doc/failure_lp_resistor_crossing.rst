@@ -27,4 +27,4 @@ too little room under the nominal resistance for the low resistor corner at
 The low-power segment is 170 um (about 80 kOhm at tt), which gives
 76.5 kOhm at that crossing. The low-power phase margins stay above 63 deg
 with the switch closed and above 48 deg with it open at the four sign-off
-corners.
+corners (signoff sim of the loop testbench, schematic).
