@@ -31,5 +31,5 @@ Settling had room for the lower k (settle_fast 122 ns and settle_lp 499 ns at
 ss_cold). The same runs then gave 50.7 to 55.6 deg with the switch open and at
 least 65 deg with it closed. After the low-power segment was lengthened to
 170 um (see "Low-power resistor short at a crossing"), the CI run of
-`signoff run signoff/amidra.toml` gives 48.4 to 54.1 deg with the switch open,
+`signoff run signoff/amidra.toml` gives 48.4 to 56.4 deg with the switch open,
 on the schematic. The row pm_open covers the case at every corner.
