@@ -37,11 +37,9 @@ decks:
 
 check-decks:
 	mkdir -p build/decks
-	cp bench/function.spice build/decks/function.committed.spice
-	tclsh scripts/function_deck.tcl
-	cmp bench/function.spice build/decks/function.committed.spice || \
-	    { cp build/decks/function.committed.spice bench/function.spice; \
-	      echo "bench/function.spice differs from scripts/function_deck.tcl"; exit 1; }
+	tclsh scripts/function_deck.tcl build/decks/function.spice
+	cmp bench/function.spice build/decks/function.spice || \
+	    { echo "bench/function.spice differs from scripts/function_deck.tcl"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Sign-off

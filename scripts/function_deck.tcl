@@ -2,7 +2,12 @@
 # function_deck.tcl -- writes the function testbench deck
 # ============================================================================
 
+# the deck goes to bench/function.spice unless another path is given
+set output [expr {$argc > 0 ? [file normalize [lindex $argv 0]] : ""}]
 cd [file dirname [file dirname [file normalize [info script]]]]
+if {$output eq ""} {
+    set output bench/function.spice
+}
 
 # ----------------------------------------------------------------------------
 # Sequence
@@ -102,7 +107,7 @@ proc pwl_lines {name node points} {
 # Deck
 # ----------------------------------------------------------------------------
 
-set deck [open bench/function.spice w]
+set deck [open $output w]
 
 puts $deck "AMIDRA power-up, range changes and SAR acquisitions
 * ============================================================================
