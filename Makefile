@@ -12,21 +12,52 @@ RNG    ?= fast
 SIGNOFF_CORNER = $(or $(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot),$(CORNER))
 RNG_LEVEL      = $(if $(filter fast,$(RNG)),1,$(if $(filter lp,$(RNG)),0,$(error RNG must be fast or lp)))
 
-.PHONY: sim test ron crossings decks check-decks measure-tests layout lvs pex model clean
+.PHONY: sim test ron crossings mismatch decks check-decks measure-tests layout lvs pex model clean
 
 # ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
 
+# One nominal run (--samples 0 leaves out the mismatch samples of any row).
+# signoff sim also judges every row of the step bench at the point asked, and
+# exits 1 when one misses (settle_fast under RNG=lp, say); those verdicts are
+# not this target's. The filter prints the step bench's own figures and fails
+# when the run or a figure is missing.
 sim:
+	mkdir -p build
 	signoff sim $(CONFIG) step --corner $(SIGNOFF_CORNER) --at temp=$(TEMP) \
-	    --at vdd=$(VDD) --at rng=$(RNG_LEVEL) --out build/sim
+	    --at vdd=$(VDD) --at rng=$(RNG_LEVEL) --samples 0 --out build/sim \
+	    > build/sim.log 2>&1 || true
+	tclsh scripts/step_figures.tcl build/sim.log
 
 ron:
 	tclsh scripts/ron_sweep.tcl
 
 crossings:
 	tclsh scripts/crossings.tcl
+
+# The mismatch samples that CI leaves out: low-power settling and supply
+# current at tt (rows of scripts/mismatch.toml), and the offset sigma at the
+# extreme corners. Each run is
+# BENCH:CORNER:RNG:ROW, and only that row's verdict is kept, because signoff
+# sim judges every row of the bench at the range asked.
+MISMATCH_RUNS = step:tt:0:settle_lp_mismatch idle:tt:0:iq_lp_mismatch \
+                offset:ss_cold:1:offset_fast offset:ss_cold:0:offset_lp \
+                offset:ff_hot:1:offset_fast offset:ff_hot:0:offset_lp
+
+mismatch:
+	rm -rf build/mismatch
+	mkdir -p build/mismatch
+	date -u '+%Y-%m-%d %H:%M UTC' > build/mismatch/summary.txt
+	for run in $(MISMATCH_RUNS); do \
+	    set -- $$(echo $$run | tr : ' '); \
+	    log=build/mismatch/$$1_$$2_$$3.log; \
+	    signoff sim scripts/mismatch.toml $$1 --corner $$2 --at rng=$$3 \
+	        --out build/mismatch/$$1_$$2_$$3 > $$log 2>&1; \
+	    grep "^row $$4," $$log >> build/mismatch/summary.txt || \
+	        { echo "no verdict of row $$4 in $$log"; exit 1; }; \
+	done
+	cat build/mismatch/summary.txt
 
 # ----------------------------------------------------------------------------
 # Generated decks
@@ -53,19 +84,39 @@ measure-tests:
 	    { echo "measurement tests ended neither PASS nor OPEN"; exit 1; }
 	tclsh tests/garbled.tcl
 
-test: check-decks measure-tests
+# the drawn cells first (DRC, LVS, the top cell's own row and the layout
+# fault), then every row on their extraction
+test: check-decks measure-tests layout
+	signoff run signoff/amidra_drawn.toml 2>&1 | tee build/signoff_drawn.log
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
-	    { echo "sign-off run ended neither PASS nor OPEN"; exit 1; }
+	@for log in build/signoff_drawn.log build/signoff.log; do \
+	    tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
+	        { echo "sign-off run in $$log ended neither PASS nor OPEN"; exit 1; }; \
+	done
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+DRAWN = amidra amidra_bias amidra_core
+
+layout:
+	magic -dnull -noconsole -T sky130A layout/amidra.tcl
+
+# signoff extract runs Magic's extraction and netgen's match of each drawn
+# cell and writes its extracted netlist (C only) to build/extracted
+lvs pex: layout
+	signoff extract signoff/amidra_drawn.toml $(DRAWN)
+	@ls -l $(addprefix build/extracted/,$(addsuffix .spice,$(DRAWN)))
 
 # ----------------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------------
 
-layout lvs pex model:
-	@echo "make $@: not built yet; the layout and the Verilog-A model are listed in signoff/pending"
+model:
+	@echo "make $@: not built yet; the Verilog-A model is listed in signoff/pending"
 	@exit 1
 
 clean:

@@ -27,17 +27,20 @@ RIN   in     inp 1k
 XBIAS vdd 0 ibias rng_in vbp vbn vbpc vbnc fast fast_b amidra_bias
 XCORE vdd 0 inp out out vbp vbn vbpc vbnc fast fast_b gd_a g_a gd_b g_b
 +     amidra_core
+* AC run, so the behavioural gate level of sar_sampler, defined at DC, serves
 XSMP  out    top aux 0 aux 0 vpreset sar_sampler cload={cload}
 
-* wire loads as in the top cell
-CWVBP  vbp    0 20f
-CWVBN  vbn    0 20f
-CWVBPC vbpc   0 20f
-CWVBNC vbnc   0 20f
-CWFS   fast   0 15f
-CWFSB  fast_b 0 15f
-CWGDA  gd_a   0 10f
-CWGDB  gd_b   0 10f
+* Routing of the top cell between the leaves: the extracted capacitance of
+* each net in amidra less that in amidra_bias and amidra_core, rounded up
+* (make pex)
+CWVBP  vbp    0 7f
+CWVBN  vbn    0 7f
+CWVBPC vbpc   0 5f
+CWVBNC vbnc   0 3f
+CWFS   fast   0 3f
+CWFSB  fast_b 0 4f
+CWGDA  gd_a   0 2f
+CWGDB  gd_b   0 2f
 
 * ----------------------------------------------------------------------------
 * Tian probes, each a series voltage and a shunt current on the M4 gate side

@@ -10,6 +10,7 @@ AMIDRA headroom of the signal-path devices
 * node voltages. The saturation voltage is an estimate, not a model output.
 .param vdsat=0.1
 
+* switch closed from t = 0, so the behavioural gate level of sar_sampler serves
 .include closed_loop.inc
 
 * carries the saturation voltage into the control block, in mV

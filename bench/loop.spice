@@ -32,6 +32,7 @@ LFB   out    inn 1g
 CAC   inn    drive 1
 VAC   drive  0 dc 0 ac 1
 
+* AC run, so the behavioural gate level of sar_sampler, defined at DC, serves
 XSMP  out    top aux 0 sample 0 vpreset sar_sampler cload={cload}
 
 .control

@@ -4,6 +4,7 @@ AMIDRA input offset, one mismatch sample
 * ============================================================================
 
 .param rng=1 vcm=0.9 cload=10p
+* switch closed from t = 0, so the behavioural gate level of sar_sampler serves
 .include closed_loop.inc
 
 * Taken from a transient, because a failed operating point would pass

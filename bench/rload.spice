@@ -4,6 +4,7 @@ AMIDRA load resistance from A to C
 * ============================================================================
 
 .param rng=1 vcm=0.9 cload=10p
+* operating points alone, so the behavioural gate level of sar_sampler serves
 .include closed_loop.inc
 
 XBIAS vdd 0 ibias rng_in vbp vbn vbpc vbnc fast fast_b amidra_bias

@@ -18,6 +18,7 @@ Vin       in        0  0.9
 * ----------------------------------------------------------------------------
 
 * Each top plate is held 5 mV above IN, so the source current gives Ron.
+* DC sweep, so the behavioural gate level of sar_sampler, defined at DC, serves
 Xsample   in  top_sample  vdd  0  high  0     in  sar_sampler  cload=10p
 Esample   hold_sample  0  in  0  1
 Vsample   hold_sample  top_sample  -5m

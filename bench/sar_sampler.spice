@@ -2,25 +2,27 @@
 * sar_sampler.spice -- SAR sampling switch and capacitor
 * ============================================================================
 
-.subckt sar_sampler IN TOP VDD VSS SAMPLE PRESET VPRESET params: cload=10p
+* sar_switches holds the sampling switch, the preset switch and the sampling
+* capacitor, with the NMOS gate of the sampling switch as the port GATE.
+* sar_sampler drives that gate from a behavioural level with a defined DC
+* value, for the benches that close the switch from t = 0 or run AC. The
+* function bench drives it from the transistor bootstrap of
+* sar_bootstrap.spice.
+
+.subckt sar_switches IN TOP VDD VSS GATE SAMPLE PRESET VPRESET params: cload=10p
 
 * ----------------------------------------------------------------------------
 * Sampling switch
 * ----------------------------------------------------------------------------
 
-* The NMOS gate is bootstrapped to V(IN) + VDD while SAMPLE is high and held
-* at VSS while it is low, as the SAR's own bootstrap circuit does. With plain
-* VSS/VDD gate levels both halves sit near threshold around 0.9 V at ss, so
-* the gate would need about 65 um per device to hold 500 Ohm at 1.45 V.
-* The level is behavioural, scaled by SAMPLE so it follows the 1 ns SAMPLE
-* edges, and reaches the gate through a plain 2 kOhm resistor. The divisor is
-* kept above 0.1 V to avoid a division by zero while VDD ramps up.
-Bboot       boot       VSS  V = (V(IN,VSS) + V(VDD,VSS))
-+                           * min(max(V(SAMPLE,VSS) / max(V(VDD,VSS), 0.1), 0), 1)
-Rboot       boot       boot_gate  2k
+* With plain VSS/VDD gate levels both halves sit near threshold around 0.9 V
+* at ss, so the gate would need about 65 um per device to hold 500 Ohm at
+* 1.45 V. The NMOS gate is therefore bootstrapped to about V(IN) + VDD while
+* SAMPLE is high and held at VSS while it is low, as the SAR's own bootstrap
+* does.
 
-* 200 Ohm worst at ss, 1.45 V, 70 C
-XMsn  IN     boot_gate  TOP  VSS  sky130_fd_pr__nfet_01v8_lvt
+* 200 Ohm worst at ss, 1.45 V, 70 C with the behavioural gate level (make ron)
+XMsn  IN     GATE       TOP  VSS  sky130_fd_pr__nfet_01v8_lvt
 +     w=6    l=0.15     ad=1.74  as=1.74  pd=12.58  ps=12.58
 * matches the NMOS width, helps above 0.9 V
 XMsp  IN     sample_b   TOP  VDD  sky130_fd_pr__pfet_01v8_lvt
@@ -58,5 +60,23 @@ XMjp  preset_b  PRESET  VDD  VDD  sky130_fd_pr__pfet_01v8
 * growth of the typical model, so the plate holds cload exactly at tt.
 XCs   TOP  VSS  sky130_fd_pr__cap_mim_m3_1
 +     w={sqrt(cload / 2e-15) - 0.15}  l={sqrt(cload / 2e-15) - 0.15}
+
+.ends sar_switches
+
+.subckt sar_sampler IN TOP VDD VSS SAMPLE PRESET VPRESET params: cload=10p
+
+* ----------------------------------------------------------------------------
+* Behavioural gate level
+* ----------------------------------------------------------------------------
+
+* V(IN) + VDD scaled by SAMPLE, so it follows the 1 ns SAMPLE edges and has
+* a defined DC value. It reaches the gate through a plain 2 kOhm resistor so
+* that the gate sees real edges. The divisor is kept above 0.1 V to avoid a
+* division by zero while VDD ramps up.
+Bboot       boot       VSS  V = (V(IN,VSS) + V(VDD,VSS))
++                           * min(max(V(SAMPLE,VSS) / max(V(VDD,VSS), 0.1), 0), 1)
+Rboot       boot       gate  2k
+
+Xsw   IN  TOP  VDD  VSS  gate  SAMPLE  PRESET  VPRESET  sar_switches  cload={cload}
 
 .ends sar_sampler

@@ -28,3 +28,11 @@ The NMOS gate is bootstrapped to V(IN) + VDD while sampling, as a SAR's
 sampling switch is, through a 2 kOhm resistor so that the gate sees real
 edges. Devices of 6 um then give at most 197 Ohm (`make ron`, ss at 1.45 V
 and 70 C). The bench include says that the gate is bootstrapped.
+
+That level is behavioural and serves the benches that close the switch from
+t = 0 or run AC. The function testbench, which has hold and sample phases,
+drives the gate from a transistor bootstrap with a 2 pF capacitor
+(bench/sar_bootstrap.spice). Its gate stayed at least 1.72 V above the input
+while sampling at tt (1.8 V) and 1.56 V at ss_cold (1.6 V), from boot_min_v
+of `signoff sim signoff/amidra.toml function` at those corners, on the
+schematic.

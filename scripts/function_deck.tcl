@@ -40,6 +40,10 @@ set levels {
 set lsb_mv   [expr {300.0 / 1024}]
 set early_us 0.3
 
+# the bootstrapped gate is read from this long after SAMPLE rises, once it
+# has risen, to the final sample, in ns
+set boot_start_ns 10
+
 # ----------------------------------------------------------------------------
 # Waveform points
 # ----------------------------------------------------------------------------
@@ -117,6 +121,7 @@ puts $deck "AMIDRA power-up, range changes and SAR acquisitions
 
 .include ../spice/amidra.spice
 .include sar_sampler.spice
+.include sar_bootstrap.spice
 
 .param cload=10p
 
@@ -134,7 +139,8 @@ IREF  vref   ibias 1u
 
 [pwl_lines VIN in $input_points]RIN   in     inp 1k
 XDUT  vdd 0 ibias rng_in inp out out amidra
-XSMP  out    top vdd 0 sample preset vpreset sar_sampler cload={cload}
+* the sampling switch's gate comes from the transistor bootstrap
+XSMP  out    top vdd 0 sample preset vpreset sar_sampler_boot cload={cload}
 
 [pwl_lines VPRE vpreset $preset_points]
 [pwl_lines VPG preset $preset_gate]
@@ -151,6 +157,13 @@ let lsb = [format %.4fe-3 $lsb_mv]
 .include measure/acquisition.inc
 echo err_lsb = \$&err_lsb
 echo follow_mv = \$&follow_mv
+
+* smallest gate-to-input voltage of the sampling switch while sampling
+let window_probe = v(xsmp.gate) - v(out)
+let window_start = [format %.3fe-9 $boot_start_ns]
+let window_end = final_time
+.include measure/window_min.inc
+echo boot_min_v = \$&window_min
 
 * ripple in the low-power interval, from 1 us after RNG falls
 meas tran m_lp_max max v(out) from=[format %.3fe-6 [expr {$rng_fall + 1.0}]] to=[format %.3fe-6 $rng_rise_2]

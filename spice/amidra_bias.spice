@@ -19,13 +19,16 @@ Xinv_n   FAST   FAST_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 
 * Ratios are built from one W=2 L=2 unit, because the kit's current per micron
 * moves by up to 25 % between widths. Each range switch sits on a segment
-* drain, so it adds no source degeneration.
-Xref       IBIAS      IBIAS VSS        VSS sky130_fd_pr__nfet_01v8 w=2 l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8   $ unit W=2 L=2, 1 uA in eight
-Xmaster_lo VBP        IBIAS VSS        VSS sky130_fd_pr__nfet_01v8 w=2 l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6   $ 0.75 uA, Ib/2 in low power
-Xmaster_hi master_seg IBIAS VSS        VSS sky130_fd_pr__nfet_01v8 w=2 l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58 m=42  $ 6 uA with the above, Ib/2 fast
+* drain, so it adds no source degeneration. Every m= group also carries
+* mult=, the kit's own divisor of its mismatch draw. Without it the group
+* shares one draw of a single unit, which tripled the spread of the supply
+* current over the mismatch samples. LVS drops mult.
+Xref       IBIAS      IBIAS VSS        VSS sky130_fd_pr__nfet_01v8 w=2 l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8  mult=8  $ unit W=2 L=2, 1 uA in eight
+Xmaster_lo VBP        IBIAS VSS        VSS sky130_fd_pr__nfet_01v8 w=2 l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6  mult=6  $ 0.75 uA, Ib/2 in low power
+Xmaster_hi master_seg IBIAS VSS        VSS sky130_fd_pr__nfet_01v8 w=2 l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58 m=42 mult=42 $ 6 uA with the above, Ib/2 fast
 Xmaster_sw VBP        FAST  master_seg VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ L=0.5 keeps off leakage low
-Xcasp_lo   VBPC       IBIAS VSS        VSS sky130_fd_pr__nfet_01v8 w=2 l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3   $ 0.375 uA, Ib/4 in low power
-Xcasp_hi   casp_seg   IBIAS VSS        VSS sky130_fd_pr__nfet_01v8 w=2 l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58 m=21  $ 3 uA with the above, Ib/4 fast
+Xcasp_lo   VBPC       IBIAS VSS        VSS sky130_fd_pr__nfet_01v8 w=2 l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3  mult=3  $ 0.375 uA, Ib/4 in low power
+Xcasp_hi   casp_seg   IBIAS VSS        VSS sky130_fd_pr__nfet_01v8 w=2 l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58 m=21 mult=21 $ 3 uA with the above, Ib/4 fast
 Xcasp_sw   VBPC       FAST  casp_seg   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ L=0.5 keeps off leakage low
 
 * ----------------------------------------------------------------------------
@@ -50,8 +53,8 @@ Xsink_d    VBN        VBN VSS        VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58
 * range, because the offset of a single diode grows with current.
 
 * VBPC
-Xcasp_d_lo VBPC       VBPC VDD  VDD sky130_fd_pr__pfet_01v8 w=1.5 l=8   ad=0.435 as=0.435 pd=3.58  ps=3.58    $ L=8 lifts V_SG about 0.2 V over M7c
-Xcasp_d_hi casp_d_seg VBPC VDD  VDD sky130_fd_pr__pfet_01v8 w=5.5 l=8   ad=1.595 as=1.595 pd=11.58 ps=11.58   $ holds the offset at 12 uA
+Xcasp_d_lo VBPC       VBPC VDD  VDD sky130_fd_pr__pfet_01v8 w=2.2 l=8   ad=0.638 as=0.638 pd=4.98  ps=4.98    $ L=8 lifts V_SG over M7c, W splits the low-power headroom of M7 and M7c
+Xcasp_d_hi casp_d_seg VBPC VDD  VDD sky130_fd_pr__pfet_01v8 w=4.8 l=8   ad=1.392 as=1.392 pd=10.18 ps=10.18   $ with the above, 7 um as before in the fast range
 Xcasp_d_sw casp_d_seg FAST VBPC VSS sky130_fd_pr__nfet_01v8 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58    $ L=0.5 keeps off leakage low
 
 * VBNC

@@ -20,10 +20,10 @@ XFB VDD VSS INN X_B GD_B G_B VBP VBN amidra_fvf
 * Cross-coupled input pair
 * ----------------------------------------------------------------------------
 
-* 20 um2 each, matched to M3a and M3b for the offset budget. M1 sees the
+* 24 um2 each, matched to M3a and M3b for the offset budget. M1 sees the
 * whole of INP - INN because its source follows INN.
-XM1 A INP X_B VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XM2 B INN X_A VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XM1 A INP X_B VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM2 B INN X_A VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * ----------------------------------------------------------------------------
 * Load and output
@@ -32,22 +32,9 @@ XM2 B INN X_A VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=
 XLD VDD VSS A B C FAST FAST_B amidra_load
 XOS VDD VSS A B OUT VBPC VBNC amidra_output
 
-* 4.2 pF holds the loop stable with the sampling switch open
-XCO OUT VSS sky130_fd_pr__cap_mim_m3_1 w=46 l=46
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-* A, B and C run from the load to the pair and the output stage
-CWA   A   VSS 10f
-CWB   B   VSS 10f
-CWC   C   VSS 10f
-CWXA  X_A VSS 8f
-CWXB  X_B VSS 8f
-* OUT also runs back to INN and to the pin
-CWOUT OUT VSS 30f
-CWINP INP VSS 10f
-CWINN INN VSS 10f
+* C_out, about 7.2 pF in two plates, holds 45 deg with the sampling switch
+* open on the extracted layout: one over the output stage, one over the load
+XCO  OUT VSS sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+XCO2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 .ends amidra_core

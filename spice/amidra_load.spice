@@ -34,12 +34,4 @@ XRLB MB  C   VSS sky130_fd_pr__res_high_po w=0.69 l=170
 XSNB MB  FAST   C   VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6
 XSPB MB  FAST_B C   VDD sky130_fd_pr__pfet_01v8     w=30 l=0.15 ad=8.7 as=8.7 pd=60.6 ps=60.6
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-* the segments are long, so their taps carry more wire
-CWMA MA  VSS 8f
-CWMB MB  VSS 8f
-
 .ends amidra_load

@@ -6,14 +6,17 @@ cd [file dirname [file dirname [file normalize [info script]]]]
 
 set config tests/measure.toml
 
-# case               garble  figure that must not be printed
+# case               garble  figures that must not be printed
 set cases {
     step_known         1       settle_ns
     step_known         2       settle_ns
+    step_known         3       {ipk_fall_ua ipk_ua ce_fall ce}
+    step_known         4       {ce_fall ce}
     margin_known       1       pm_deg
     margin_known       2       pm_again_deg
     tian_known         1       pm_deg
     acquisition_known  1       err_lsb
+    window_known       1       min_v
 }
 
 # ----------------------------------------------------------------------------
@@ -36,7 +39,7 @@ if {[file exists tests/misses]} {
 # ----------------------------------------------------------------------------
 
 set failures 0
-foreach {case garble figure} $cases {
+foreach {case garble figures} $cases {
     set out build/tests/garbled/${case}_$garble
     file delete -force $out
     catch {exec signoff sim $config $case --corner tt --at garble=$garble --out $out 2>@1} output
@@ -50,8 +53,10 @@ foreach {case garble figure} $cases {
         set channel [open $path r]
         set log [read $channel]
         close $channel
-        if {[regexp -line "^$figure = \[-+0-9.eE\]+\\s*$" $log]} {
-            set verdict "FAIL ($figure printed from garbled input)"
+        foreach figure $figures {
+            if {[regexp -line "^$figure = \[-+0-9.eE\]+\\s*$" $log]} {
+                set verdict "FAIL ($figure printed from garbled input)"
+            }
         }
     }
 
@@ -60,7 +65,7 @@ foreach {case garble figure} $cases {
     } elseif {$verdict ne "pass"} {
         incr failures
     }
-    puts [format "%-20s %-3s %-14s %s" $case $garble $figure $verdict]
+    puts [format "%-20s %-3s %-34s %s" $case $garble [join $figures ", "] $verdict]
 }
 
 exit [expr {$failures > 0}]

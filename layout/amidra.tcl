@@ -1,0 +1,1812 @@
+# ============================================================================
+# amidra.tcl -- AMIDRA layout from the PDK device generators
+# ============================================================================
+
+if {[tech name] ne "sky130A"} {
+    source $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+}
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set build [file join $root build layout]
+file mkdir $build
+cd $build
+foreach stale [glob -nocomplain *.mag *.gds] { file delete $stale }
+
+# ----------------------------------------------------------------------------
+# Drawing helpers, all in microns
+# ----------------------------------------------------------------------------
+
+proc grid {v} {
+    expr {round($v / 0.005) * 0.005}
+}
+
+proc area {x1 y1 x2 y2} {
+    box values {*}[lmap v [list $x1 $y1 $x2 $y2] { format %.3fum [grid $v] }]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.26}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# Metals are painted before the cut, because paint order decides which type
+# survives where a contact and its own metal overlap.
+proc via1 {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    rect m1   [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2   [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    rect m2   [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3   [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    set x [grid $x]
+    set y [grid $y]
+    rect m3   [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    rect m4   [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# ----------------------------------------------------------------------------
+# Device cells from the PDK generators
+# ----------------------------------------------------------------------------
+
+# Each device is its own cell, drawn about its origin. ring(CELL) holds the
+# centre line of the generator's guard ring (its FIXED_BBOX property), or the
+# cell's extent where no ring was drawn. core(CELL) holds the box of the core
+# layer (gate, resistor body or MIM plate), measured because the generator
+# shifts a device off centre when one row of gate contacts is left out.
+proc device {cell kind params layer} {
+    global ring core
+    load $cell
+    sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $params]
+    save $cell
+    select top cell
+    if {[catch {property FIXED_BBOX} fixed] || $fixed eq ""} {
+        set fixed [box values]
+    }
+    set ring($cell) [lmap v $fixed { magic::i2u $v }]
+    select clear
+    select area $layer
+    set core($cell) [lmap v [select bbox] { magic::i2u $v }]
+    select clear
+}
+
+# Places a device cell with its origin at x, y in the cell being edited, and
+# keeps its core box and origin in that cell's coordinates. The instance
+# name is given so that several copies of one device cell can be placed.
+proc place {cell instance x y} {
+    global at core placed
+    set at($instance) [list $x $y]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    identify $instance
+    lassign $core($cell) x1 y1 x2 y2
+    set placed($instance) [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+}
+
+# ----------------------------------------------------------------------------
+# Terminals of a placed device
+# ----------------------------------------------------------------------------
+
+# Finger pitch of a generated MOS. A gate under 0.185 um keeps the pitch of
+# a 0.185 um one.
+proc pitch {l} {
+    expr {2 * ceil(max($l, 0.185) / 0.01) * 0.005 + 0.29}
+}
+
+# x of diffusion strip k (0 .. nf); even strips are drains, odd ones sources
+proc strip {instance l k} {
+    global placed
+    expr {[lindex $placed($instance) 0] + $l / 2.0 + ($k - 0.5) * [pitch $l]}
+}
+
+# x of the gate of finger i
+proc finger {instance l i} {
+    global placed
+    expr {[lindex $placed($instance) 0] + $l / 2.0 + $i * [pitch $l]}
+}
+
+# y of the top and bottom gate contact rows (gap 0.275 nfet, 0.32 pfet)
+proc gates {instance gap} {
+    global placed
+    lassign $placed($instance) x1 y1 x2 y2
+    list [expr {$y2 + $gap}] [expr {$y1 - $gap}]
+}
+
+# x of resistor segment j and y of its top and bottom end contacts
+proc segment {instance j} {
+    global placed
+    expr {[lindex $placed($instance) 0] + 0.345 + $j * 1.17}
+}
+proc ends {instance} {
+    global placed
+    lassign $placed($instance) x1 y1 x2 y2
+    list [expr {$y2 + 1.0775}] [expr {$y1 - 1.0775}]
+}
+
+# ============================================================================
+# Bias block
+# ============================================================================
+
+# ----------------------------------------------------------------------------
+# Local helpers
+# ----------------------------------------------------------------------------
+
+# Places a device cell so that its core's lower-left corner lands on x, y.
+proc bias_put {cell instance x y} {
+    global core
+    lassign $core($cell) x1 y1
+    place $cell $instance [expr {$x - $x1}] [expr {$y - $y1}]
+}
+
+# half width of the met1 pad over one gate contact
+proc bias_pad {l} {
+    expr {max($l / 2.0 - 0.02, 0.145)}
+}
+
+# Ties strip k to the gate pad of finger f: the strip runs from the channel
+# edge to the pad row, and one rectangle bridges the 0.05 um gap.
+proc bias_tie {instance l k f gate edge} {
+    set x   [strip $instance $l $k]
+    set pad [finger $instance $l $f]
+    set h   [bias_pad $l]
+    vwire m1 $x $edge $gate 0.23
+    rect m1 [expr {min($x - 0.115, $pad - $h)}] [expr {$gate - 0.115}] \
+            [expr {max($x + 0.115, $pad + $h)}] [expr {$gate + 0.115}]
+}
+
+# Extends a gate pad sideways to x, where a via clears the strips.
+proc bias_reach {instance l f gate x} {
+    set pad [finger $instance $l $f]
+    set h   [bias_pad $l]
+    rect m1 [expr {min($x - 0.13, $pad - $h)}] [expr {$gate - 0.115}] \
+            [expr {max($x + 0.13, $pad + $h)}] [expr {$gate + 0.115}]
+}
+
+# mid-height of a placed device's channel
+proc bias_mid {instance} {
+    global placed
+    lassign $placed($instance) x1 y1 x2 y2
+    expr {($y1 + $y2) / 2.0}
+}
+
+proc bias_port {net x1 y1 x2 y2 layer index} {
+    rect $layer $x1 $y1 $x2 $y2
+    area $x1 $y1 $x2 $y2
+    label $net c $layer
+    port make $index
+}
+
+proc draw_bias {} {
+    global placed
+
+    # ------------------------------------------------------------------------
+    # Device cells
+    # ------------------------------------------------------------------------
+
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
+    device bias_mirror    $nfet {w 2    l 2    nf 22 botc 0 guard 0} nfet
+    device bias_mirror_b  $nfet {w 2    l 2    nf 22 topc 0 guard 0} nfet
+    device bias_sink      $nfet {w 2    l 2          botc 0 guard 0} nfet
+    device bias_casn_lo   $nfet {w 0.42 l 8          botc 0 guard 0} nfet
+    device bias_casn_hi   $nfet {w 1.1  l 8          botc 0 guard 0} nfet
+    device bias_switch    $nfet {w 1    l 0.5        botc 0 guard 0} nfet
+    device bias_switch2   $nfet {w 1    l 0.5  nf 2  botc 0 guard 0} nfet
+    device bias_invn      $nfet {w 0.42 l 0.15       botc 0 guard 0} nfet
+    device bias_stack     $pfet {w 8    l 1    nf 6  topc 0 guard 0} pfet
+    device bias_casp_lo   $pfet {w 2.2  l 8          topc 0 guard 0} pfet
+    device bias_casp_hi   $pfet {w 4.8  l 8          topc 0 guard 0} pfet
+    device bias_invp      $pfet {w 1    l 0.15       topc 0 guard 0} pfet
+
+    # A copy left on disk by an earlier build is cleared before drawing.
+    load amidra_bias
+    area -100 -100 200 200
+    select area
+    delete
+    select clear
+    box values 0 0 0 0
+
+    # ------------------------------------------------------------------------
+    # Floorplan
+    # ------------------------------------------------------------------------
+
+    set width  57.5
+    set height 30.0
+
+    set ring_left  1.5
+    set array_x    2.2
+    set array_w    [expr {22 * 2 + 21 * ([pitch 2] - 2)}]
+    set ring_right [expr {$array_x + $array_w + 0.7}]
+
+    # substrate taps below, between and above the two row pairs
+    set tap0 0.5
+    set tap1 6.605
+    set tap2 12.415
+
+    # NMOS band over the array, tops aligned; PMOS band in one n-well
+    set ntop   14.8
+    set ngate  [expr {$ntop + 0.275}]
+    set ptop   28.85
+    set well   {1.5 19.85 42.3 29.5}
+
+    # channel between the bands, met1 tracks
+    array set track {
+        FAST 15.7  FAST_B 16.2  VBN 16.7  VBNC 17.2
+        VBP  17.7  VBPC   18.2  CDSEG 18.7
+    }
+
+    # right-hand column: met1 buses from the array into the range switches,
+    # then met2 verticals out to the ports
+    array set bus {B 54.09  C 54.88  S 55.78  P 56.57}
+    array set column {
+        FAST_B 52.2  FAST 52.8  VBNC 53.4  VBPC 54.09  VBN 55.2  VBP 56.57
+    }
+    array set port_y {
+        VBP 18.8  VBN 20.8  VBPC 22.8  VBNC 24.8  FAST 26.8  FAST_B 28.8
+    }
+
+    # FAST drop to the switch gates, between buses B and C
+    set fast_drop [expr {($bus(B) + $bus(C)) / 2.0 + 0.02}]
+
+    # left-hand column
+    set ibias_x  0.6
+    set rng_x    2.2
+    set rng_y    22.0
+    set fast_b_x 3.7
+
+    # risers of the VBNC diodes, the casn_d_sw gate and casp_d_seg
+    set vbnc_x   10.0
+    set gate_x   27.9
+    set cdseg_x  50.0
+
+    # ------------------------------------------------------------------------
+    # Mirror array
+    # ------------------------------------------------------------------------
+
+    # Each row holds 20 unit fingers between two dummies. A letter is one
+    # drain strip shared by two units: I reference (IBIAS), P VBP, S
+    # master_seg, B VBPC, C casp_seg. Row r3 is shifted by one strip, so its
+    # end strips are single units of B and C, which makes both counts odd.
+    set rows {
+        r1 bias_mirror   1.15  top    normal  SCSISPSCSC
+        r2 bias_mirror_b 4.25  bottom normal  CSCSPSISCS
+        r3 bias_mirror   6.96  top    shifted SCSSBISCS
+        r4 bias_mirror_b 10.06 bottom normal  SCSISSPSCS
+    }
+    set track_offset {S 0.4 C 1.0 P 1.6 B 1.6}
+
+    foreach {row cell base side kind pattern} $rows {
+        bias_put $cell $row $array_x $base
+        lassign $placed($row) x1 y1 x2 y2
+        if {$side eq "top"} {
+            set gate [expr {$y2 + 0.275}]
+            set edge $y2
+            set source_edge $y1
+            set tap [expr {$base < $tap1 ? $tap0 : $tap1}]
+        } else {
+            set gate [expr {$y1 - 0.275}]
+            set edge $y1
+            set source_edge $y2
+            set tap [expr {$base < $tap1 ? $tap1 : $tap2}]
+        }
+
+        # net of each diffusion strip, V for VSS
+        set nets {}
+        for {set k 0} {$k <= 22} {incr k} {
+            if {$kind eq "normal"} {
+                if {$k % 2 == 1 || $k == 0 || $k == 22} {
+                    lappend nets V
+                } else {
+                    lappend nets [string index $pattern [expr {($k - 2) / 2}]]
+                }
+            } elseif {$k <= 1} {
+                lappend nets B
+            } elseif {$k >= 21} {
+                lappend nets C
+            } elseif {$k % 2 == 0} {
+                lappend nets V
+            } else {
+                lappend nets [string index $pattern [expr {($k - 3) / 2}]]
+            }
+        }
+
+        # gate strap over the active fingers
+        rect m1 [expr {[finger $row 2 1] - 0.98}] [expr {$gate - 0.115}] \
+                [expr {[finger $row 2 20] + 0.98}] [expr {$gate + 0.115}]
+
+        # Dummy gates are tied to their outer strip, so that every terminal
+        # of a dummy sits on one net and LVS drops it.
+        bias_tie $row 2 0 0 $gate $edge
+        bias_tie $row 2 22 21 $gate $edge
+
+        array unset first
+        for {set k 0} {$k <= 22} {incr k} {
+            set net [lindex $nets $k]
+            set x [strip $row 2 $k]
+            switch $net {
+                V { vwire m1 $x $source_edge $tap 0.23 }
+                I { vwire m1 $x $edge $gate 0.23 }
+                default {
+                    set y [expr {$base + [dict get $track_offset $net]}]
+                    via1 $x $y
+                    if {![info exists first($net)]} { set first($net) $x }
+                }
+            }
+        }
+
+        # drain tracks in met2 out to the right-hand buses
+        foreach net [array names first] {
+            set y [expr {$base + [dict get $track_offset $net]}]
+            hwire m2 $y $first($net) $bus($net) 0.3
+            via1 $bus($net) $y
+            lappend bus_ends($net) $y
+        }
+
+        # reference gate out to the IBIAS bus on the left
+        set x [finger $row 2 1]
+        via1 $x $gate
+        hwire m2 $gate $ibias_x $x 0.3
+        lappend ibias_ends $gate
+    }
+    vwire m2 $ibias_x [tcl::mathfunc::min {*}$ibias_ends] \
+                      [tcl::mathfunc::max {*}$ibias_ends] 0.3
+
+    # ------------------------------------------------------------------------
+    # Substrate ring around the array
+    # ------------------------------------------------------------------------
+
+    area $ring_left $tap0 $ring_right $tap2
+    sky130::subconn_guard_draw
+    foreach y [list $tap0 $tap1 $tap2] {
+        area $ring_left [expr {$y - 0.085}] $ring_right [expr {$y + 0.085}]
+        if {$y == $tap1} { sky130::subconn_draw }
+        area [expr {$ring_left + 0.3}] [expr {$y - 0.085}] \
+             [expr {$ring_right - 0.3}] [expr {$y + 0.085}]
+        sky130::mcon_draw horz
+        hwire m1 $y $ring_left [expr {$ring_left + 0.5}] 0.23
+    }
+    area [expr {$ring_left - 0.085}] [expr {$tap0 + 0.3}] \
+         [expr {$ring_left + 0.085}] [expr {$tap2 - 0.3}]
+    sky130::mcon_draw vert
+    vwire m1 $ring_left $tap0 $tap2 0.23
+
+    # The top tap runs on under the range switches without met1, which the
+    # buses cross there.
+    area [expr {$ring_right + 0.4}] [expr {$tap2 - 0.085}] [expr {$width - 0.5}] [expr {$tap2 + 0.085}]
+    sky130::subconn_draw
+    rect psd $ring_right [expr {$tap2 - 0.085}] [expr {$ring_right + 0.5}] [expr {$tap2 + 0.085}]
+    rect li  $ring_right [expr {$tap2 - 0.085}] [expr {$ring_right + 0.5}] [expr {$tap2 + 0.085}]
+
+    # ------------------------------------------------------------------------
+    # NMOS band: decode, sink diode, VBNC diodes, range switches
+    # ------------------------------------------------------------------------
+
+    bias_put bias_invn    inv_b_n   2.825 [expr {$ntop - 0.42}]
+    bias_put bias_invn    inv_n     4.325 [expr {$ntop - 0.42}]
+    bias_put bias_sink    sink_d    6.0   [expr {$ntop - 2}]
+    bias_put bias_casn_lo casn_d_lo 9.5   [expr {$ntop - 0.42}]
+    bias_put bias_casn_hi casn_d_hi 19.0  [expr {$ntop - 1.1}]
+    bias_put bias_switch  casn_d_sw 28.5  [expr {$ntop - 1}]
+    bias_put bias_switch2 casp_sw   [expr {$bus(B) - 0.645}] [expr {$ntop - 1}]
+    bias_put bias_switch  master_sw [expr {$bus(S) + 0.145}] [expr {$ntop - 1}]
+
+    # sources down to the tap row
+    foreach {instance l k} {
+        inv_b_n 0.15 1  inv_n 0.15 0  sink_d 2 1  casn_d_lo 8 1  casn_d_hi 8 0
+    } {
+        vwire m1 [strip $instance $l $k] [lindex $placed($instance) 1] $tap2 0.23
+    }
+
+    # diodes
+    bias_tie sink_d 2 0 0 $ngate $ntop
+    bias_tie casn_d_lo 8 0 0 $ngate $ntop
+    hwire m1 $ngate [finger casn_d_lo 8 0] [finger casn_d_hi 8 0] 0.23
+
+    # casn_d_seg between the long diode and its switch
+    set y [bias_mid casn_d_sw]
+    hwire m1 $y [strip casn_d_hi 8 1] [strip casn_d_sw 0.5 0] 0.23
+
+    # range switch gates
+    set h [bias_pad 0.5]
+    rect m1 [expr {[finger casp_sw 0.5 0] - $h}] [expr {$ngate - 0.115}] \
+            [expr {[finger master_sw 0.5 0] + $h}] [expr {$ngate + 0.115}]
+    vwire m1 $fast_drop $ngate $track(FAST) 0.26
+
+    # The array buses run up in met1 into the switch strips from below.
+    foreach net {S C B P} {
+        vwire m1 $bus($net) [tcl::mathfunc::min {*}$bus_ends($net)] \
+                            [expr {$ntop - 0.5}] 0.26
+    }
+
+    # casp_d_seg leaves the pair to the left in met1
+    set y [bias_mid casp_sw]
+    hwire m1 $y $cdseg_x [strip casp_sw 0.5 0] 0.26
+
+    # ------------------------------------------------------------------------
+    # PMOS band: decode, source lines, VBPC diodes
+    # ------------------------------------------------------------------------
+
+    bias_put bias_invp    inv_b_p   2.825 [expr {$ptop - 1}]
+    bias_put bias_invp    inv_p     4.325 [expr {$ptop - 1}]
+    bias_put bias_stack   stack_a   6.0   [expr {$ptop - 8}]
+    bias_put bias_stack   stack_b   15.0  [expr {$ptop - 8}]
+    bias_put bias_casp_lo casp_d_lo 24.0  [expr {$ptop - 2.2}]
+    bias_put bias_casp_hi casp_d_hi 33.5  [expr {$ptop - 4.8}]
+
+    # n-well ring, tapped to VDD along its top
+    lassign $well wx1 wy1 wx2 wy2
+    area $wx1 $wy1 $wx2 $wy2
+    sky130::nwell_draw
+    area [expr {$wx1 + 0.3}] [expr {$wy2 - 0.085}] [expr {$wx2 - 0.3}] [expr {$wy2 + 0.085}]
+    sky130::mcon_draw horz
+
+    # sources up to the ring
+    foreach {instance l k} {
+        inv_b_p 0.15 1  inv_p 0.15 0  stack_a 1 3  stack_b 1 0  stack_b 1 1
+        casp_d_lo 8 1  casp_d_hi 8 0
+    } {
+        vwire m1 [strip $instance $l $k] $ptop $wy2 0.23
+    }
+
+    # Stack A is sink_p2, sink_p1, master_p1, master_p2 between a VBN dummy
+    # and a VBP dummy; stack B is casn_p1 to casn_p4 between a VDD dummy and
+    # a VBNC dummy. Each series mid node is a shared strip.
+    set pgate  [lindex [gates stack_a 0.32] 1]
+    set pedge  [lindex $placed(stack_a) 1]
+    set plink  [bias_mid stack_a]
+    set h      [bias_pad 1]
+
+    bias_tie stack_a 1 0 0 $pgate $pedge
+    foreach k {0 1} { via1 [strip stack_a 1 $k] $plink }
+    hwire m2 $plink [strip stack_a 1 0] [strip stack_a 1 1] 0.3
+    rect m1 [expr {[finger stack_a 1 1] - $h}] [expr {$pgate - 0.115}] \
+            [expr {[strip stack_a 1 6] + 0.115}] [expr {$pgate + 0.115}]
+    foreach k {5 6} { vwire m1 [strip stack_a 1 $k] $pedge $pgate 0.23 }
+
+    bias_tie stack_b 1 0 0 $pgate $pedge
+    rect m1 [expr {[finger stack_b 1 1] - $h}] [expr {$pgate - 0.115}] \
+            [expr {[finger stack_b 1 4] + $h}] [expr {$pgate + 0.115}]
+    bias_tie stack_b 1 6 5 $pgate $pedge
+    foreach k {5 6} { via1 [strip stack_b 1 $k] $plink }
+    hwire m2 $plink [strip stack_b 1 5] [strip stack_b 1 6] 0.3
+
+    # VBPC diode and its switched twin
+    set lo_gate [lindex [gates casp_d_lo 0.32] 1]
+    set hi_gate [lindex [gates casp_d_hi 0.32] 1]
+    bias_tie casp_d_lo 8 0 0 $lo_gate [lindex $placed(casp_d_lo) 1]
+
+    # ------------------------------------------------------------------------
+    # Range decode
+    # ------------------------------------------------------------------------
+
+    # RNG in on the left, FAST_B from the first pair, FAST from the second
+    set nlow [bias_mid inv_b_n]
+    set plow [bias_mid inv_b_p]
+    set igate_p [lindex [gates inv_b_p 0.32] 1]
+    foreach {instance gate x} [list inv_b_n $ngate $rng_x    inv_b_p $igate_p $rng_x \
+                                    inv_n   $ngate $fast_b_x inv_p   $igate_p $fast_b_x] {
+        bias_reach $instance 0.15 0 $gate $x
+        via1 $x $gate
+    }
+    vwire m2 $rng_x $ngate $igate_p
+    vwire m2 $fast_b_x $ngate $igate_p
+    rect m2 0 [expr {$rng_y - 0.15}] [expr {$rng_x + 0.13}] [expr {$rng_y + 0.15}]
+
+    set x [strip inv_b_n 0.15 0]
+    via1 $x $nlow
+    via1 $x $plow
+    vwire m2 $x $nlow $plow
+    set x [strip inv_n 0.15 1]
+    via1 $x $nlow
+    via1 $x $plow
+    vwire m2 $x $nlow $plow
+
+    # ------------------------------------------------------------------------
+    # Channel: risers in met2, tracks in met1
+    # ------------------------------------------------------------------------
+
+    set risers [list \
+        FAST   [strip inv_n 0.15 1]       {} \
+        FAST_B [strip inv_b_n 0.15 0]     {} \
+        FAST_B $fast_b_x                  {} \
+        VBN    [strip sink_d 2 0]         [list $ngate $plink] \
+        VBNC   $vbnc_x                    [list $ngate] \
+        VBNC   [strip casn_d_sw 0.5 1]    [list [bias_mid casn_d_sw]] \
+        VBNC   [strip stack_b 1 6]        [list $plink] \
+        VBP    [finger stack_a 1 2]       [list $pgate] \
+        VBP    [finger stack_b 1 2]       [list $pgate] \
+        VBPC   [expr {[finger casp_d_lo 8 0] - 3}] [list $lo_gate] \
+        VBPC   [expr {[finger casp_d_hi 8 0] - 3}] [list $hi_gate] \
+        CDSEG  [strip casp_d_hi 8 1]      [list [bias_mid casp_d_hi]] \
+        FAST   $gate_x                    [list $ngate] \
+        CDSEG  $cdseg_x                   [list [bias_mid casp_sw]] \
+    ]
+    bias_reach casn_d_sw 0.5 0 $ngate $gate_x
+
+    foreach {net x ends} $risers {
+        foreach y $ends {
+            via1 $x $y
+            vwire m2 $x $y $track($net)
+        }
+        via1 $x $track($net)
+        lappend reach($net) $x
+    }
+    foreach net {FAST_B VBN VBNC VBP VBPC FAST} {
+        via1 $column($net) $track($net)
+        lappend reach($net) $column($net)
+    }
+    lappend reach(FAST) $fast_drop
+    foreach net [array names reach] {
+        hwire m1 $track($net) [tcl::mathfunc::min {*}$reach($net)] \
+                              [tcl::mathfunc::max {*}$reach($net)] 0.3
+    }
+
+    # ------------------------------------------------------------------------
+    # Right-hand column to the ports
+    # ------------------------------------------------------------------------
+
+    foreach net {VBPC VBP} {
+        set y [bias_mid casp_sw]
+        via1 $column($net) $y
+        vwire m2 $column($net) $y $port_y($net)
+    }
+    foreach net {FAST_B FAST VBNC VBN} {
+        vwire m2 $column($net) $track($net) $port_y($net)
+    }
+    foreach net {VBP VBN VBPC VBNC FAST FAST_B} {
+        rect m2 [expr {$column($net) - 0.13}] [expr {$port_y($net) - 0.15}] \
+                $width [expr {$port_y($net) + 0.15}]
+    }
+
+    # ------------------------------------------------------------------------
+    # Rails and ports
+    # ------------------------------------------------------------------------
+
+    rect m1 0 0 $width 1.0
+    rect m1 0 [expr {$height - 1.0}] $width $height
+
+    set index 1
+    bias_port VDD 0 [expr {$height - 1.0}] 1.0 $height m1 $index
+    bias_port VSS 0 0 1.0 1.0 m1 [incr index]
+    bias_port IBIAS 0 6.3 0.75 6.6 m2 [incr index]
+    bias_port RNG 0 [expr {$rng_y - 0.15}] 0.75 [expr {$rng_y + 0.15}] m2 [incr index]
+    foreach net {VBP VBN VBPC VBNC FAST FAST_B} {
+        bias_port $net [expr {$width - 0.75}] [expr {$port_y($net) - 0.15}] \
+                       $width [expr {$port_y($net) + 0.15}] m2 [incr index]
+    }
+    port VDD use power
+    port VSS use ground
+    save amidra_bias
+}
+
+# ============================================================================
+# Input pair and flipped voltage followers
+# ============================================================================
+
+# ----------------------------------------------------------------------------
+# Mirrored drawing
+# ----------------------------------------------------------------------------
+
+# FVF b is FVF a reflected about the centre line of the block. Its routing is
+# written once, in the coordinates of side a, and passes through input_x.
+proc input_x {side x} {
+    global input
+    if {$side eq "a"} { return $x }
+    expr {$input(width) - $x}
+}
+
+proc input_rect {side layer x1 y1 x2 y2} {
+    set u [input_x $side $x1]
+    set v [input_x $side $x2]
+    rect $layer [expr {min($u, $v)}] [expr {min($y1, $y2)}] [expr {max($u, $v)}] [expr {max($y1, $y2)}]
+}
+
+proc input_hwire {side layer y x1 x2 {width 0.23}} {
+    hwire $layer $y [input_x $side $x1] [input_x $side $x2] $width
+}
+
+proc input_vwire {side layer x y1 y2 {width 0.26}} {
+    vwire $layer [input_x $side $x] $y1 $y2 $width
+}
+
+proc input_via1 {side x y} {
+    via1 [input_x $side $x] $y
+}
+
+# met2 track ending exactly at x1 and x2, so that it can stop on the edge
+proc input_track {side y x1 x2} {
+    input_rect $side m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# Side b gets the device cell flipped, so that fingers and contact rows
+# mirror too (the alternating gate contacts of M4 are not symmetric).
+proc input_place {side cell instance x y} {
+    global core placed
+    if {$side eq "a"} {
+        place $cell $instance $x $y
+        return
+    }
+    set x [input_x b $x]
+    box values 0 0 0 0
+    getcell $cell h child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    identify $instance
+    lassign $core($cell) x1 y1 x2 y2
+    set placed($instance) [list [expr {$x - $x2}] [expr {$y + $y1}] [expr {$x - $x1}] [expr {$y + $y2}]]
+}
+
+proc input_label {name layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# ----------------------------------------------------------------------------
+# Quad cell: dummy, P pair, Q pair, dummy
+# ----------------------------------------------------------------------------
+
+# Strips 0, 1, 3, 5 and 6 carry the shared source, strip 2 the drain of P
+# (fingers 1 and 2) and strip 4 the drain of Q (fingers 3 and 4). The dummy
+# gates are tied to their outer strips, so each dummy has gate, drain and
+# source on the source net and LVS drops it.
+proc input_quad_cell {instance row source pdrain pgate qdrain qgate stubs} {
+    global input input_level input_contact
+    lassign $input_contact($row) contact edge
+    set level $input_level($row)
+
+    foreach k {0 1 3 5 6} { via1 [strip $instance 1 $k] [dict get $level $source] }
+    via1 [strip $instance 1 2] [dict get $level $pdrain]
+    via1 [strip $instance 1 4] [dict get $level $qdrain]
+
+    # dummy gates to the outer strips
+    set inner [expr {$edge + ($contact > $edge ? -0.3 : 0.3)}]
+    set outer [expr {$contact + ($contact > $edge ? 0.115 : -0.115)}]
+    rect m1 [expr {[strip $instance 1 0] - 0.115}] [expr {min($inner, $outer)}] \
+            [finger $instance 1 0] [expr {max($inner, $outer)}]
+    rect m1 [finger $instance 1 5] [expr {min($inner, $outer)}] \
+            [expr {[strip $instance 1 6] + 0.115}] [expr {max($inner, $outer)}]
+
+    # gate straps, one stub each to the INP or INN track
+    foreach {first gate} [list 1 $pgate 3 $qgate] stub $stubs {
+        hwire m1 $contact [finger $instance 1 $first] [finger $instance 1 [expr {$first + 1}]] 0.23
+        set x [finger $instance 1 [expr {$first + $stub}]]
+        vwire m1 $x $contact $input($gate)
+        via1 $x $input($gate)
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Flipped voltage follower without M3
+# ----------------------------------------------------------------------------
+
+proc input_fvf {side} {
+    global input input_level ring core placed at
+    set x_net  [dict get {a X_A b X_B} $side]
+    set y_net  [dict get {a Y_A b Y_B} $side]
+    set x_vertical $input(x_column)
+    set y_vertical $input(y_column)
+    set tap        $input(tap)
+    set inner      12.5
+    set outer      5.3
+    set m5_top     [expr {$input(height) - 1.4}]
+    set well_top   [expr {$input(height) - 0.7}]
+    set vss_level  2.5
+    set vdd_level  [expr {$input(height) - 0.5}]
+
+    # placement, always worked out on side a
+    lassign $ring(input_m4) llx lly urx ury
+    input_place $side input_m4 input_m4_$side $inner [expr {$tap - $lly}]
+    lassign $ring(input_m5) llx lly urx ury
+    input_place $side input_m5 input_m5_$side $outer [expr {$m5_top - $ury}]
+    set gd_x [strip input_m5_a 1 1]
+    set mls_offset [expr {[lindex $core(input_mls) 0] + 1.0 - 0.5 * [pitch 2]}]
+    lassign $ring(input_mls) llx lly urx ury
+    input_place $side input_mls input_mls_$side [expr {$gd_x - $mls_offset}] [expr {$tap - $lly}]
+    lassign $ring(input_mb) llx lly urx ury
+    input_place $side input_mb input_mb_$side $inner [expr {$well_top - $ury - 0.5}]
+
+    # M4: drains X on odd strips, sources VSS on even strips
+    lassign [gates input_m4_a 0.275] upper lower
+    set g_x [expr {[lindex $at(input_m4_a) 0] + [lindex $ring(input_m4) 0]}]
+    input_hwire $side m1 $lower $g_x [finger input_m4_a 0.15 4]
+    input_hwire $side m1 $upper $g_x [finger input_m4_a 0.15 5]
+    input_vwire $side m1 $g_x $lower $upper
+    input_via1 $side $g_x $input(G)
+    input_track $side $input(G) 0 $g_x
+
+    set x_level [dict get $input_level(2) $x_net]
+    foreach k {1 3 5} { input_via1 $side [strip input_m4_a 0.15 $k] $x_level }
+    input_track $side $x_level [strip input_m4_a 0.15 1] $x_vertical
+    foreach k {0 2 4 6} { input_via1 $side [strip input_m4_a 0.15 $k] $vss_level }
+    input_track $side $vss_level [strip input_m4_a 0.15 0] [strip input_m4_a 0.15 6]
+    foreach k {0 6} {
+        set x [strip input_m4_a 0.15 $k]
+        input_vwire $side m2 $x $input(rail) $vss_level
+        input_via1 $side $x $input(rail)
+    }
+
+    # MLS: source down to the rail, gate out to the VBN riser
+    lassign $placed(input_mls_a) x1 y1 x2 y2
+    input_vwire $side m1 [strip input_mls_a 2 1] $input(rail) $y1 0.23
+    set gate [lindex [gates input_mls_a 0.275] 0]
+    input_hwire $side m1 $gate [finger input_mls_a 2 0] $input(vbn_x)
+    input_vwire $side m1 $input(vbn_x) $gate $input(VBN)
+    input_via1 $side $input(vbn_x) $input(VBN)
+
+    # GD runs from the MLS drain up to the M5 sources: met2 across the MLS
+    # gate row, met1 past the horizontal tracks, met2 again across the ring
+    # and gate row of M5.
+    lassign $placed(input_m5_a) x1 y1 x2 y2
+    set gd_y [expr {($y1 + $y2) / 2.0}]
+    set low  [expr {([lindex $placed(input_mls_a) 1] + [lindex $placed(input_mls_a) 3]) / 2.0}]
+    set step [expr {[lindex $at(input_mls_a) 1] + [lindex $ring(input_mls) 3] + 0.34}]
+    set high [expr {[lindex $at(input_m5_a) 1] + [lindex $ring(input_m5) 1] - 0.44}]
+    input_via1  $side $gd_x $low
+    input_vwire $side m2 $gd_x $low $step
+    input_via1  $side $gd_x $step
+    input_vwire $side m1 $gd_x $step $high
+    input_via1  $side $gd_x $high
+    input_vwire $side m2 $gd_x $high $gd_y
+
+    # M5: drains VDD up into the rail, sources GD, gate Y
+    foreach k {0 2 4 6} { input_vwire $side m1 [strip input_m5_a 1 $k] $y2 $vdd_level 0.23 }
+    foreach k {1 3 5} { input_via1 $side [strip input_m5_a 1 $k] $gd_y }
+    input_track $side $gd_y 0 [strip input_m5_a 1 5]
+    set gate [lindex [gates input_m5_a 0.275] 1]
+    input_hwire $side m1 $gate [finger input_m5_a 1 0] [finger input_m5_a 1 5]
+    input_via1 $side [finger input_m5_a 1 5] $gate
+    input_track $side $gate [finger input_m5_a 1 5] $y_vertical
+    input_via1 $side $y_vertical $gate
+
+    # M5 ring to VSS, past the MLS ring
+    set ring_bottom [expr {[lindex $at(input_m5_a) 1] + [lindex $ring(input_m5) 1]}]
+    set strap_x [expr {[lindex $at(input_m5_a) 0] + [lindex $ring(input_m5) 0] + 0.35}]
+    input_vwire $side m1 $strap_x $input(rail) $ring_bottom 0.3
+
+    # MB in its own n-well ring, tapped to VDD on the top side
+    lassign $at(input_mb_a) cx cy
+    lassign $ring(input_mb) llx lly urx ury
+    set well [list [expr {$cx + $llx - 0.5}] [expr {$cy + $lly - 0.5}] \
+                   [expr {$cx + $urx + 0.5}] [expr {$cy + $ury + 0.5}]]
+    lassign $well wx1 wy1 wx2 wy2
+    set u [input_x $side $wx1]
+    set v [input_x $side $wx2]
+    area [expr {min($u, $v)}] $wy1 [expr {max($u, $v)}] $wy2
+    sky130::nwell_draw
+    area [expr {min($u, $v) + 0.4}] [expr {$wy2 - 0.085}] [expr {max($u, $v) - 0.4}] [expr {$wy2 + 0.085}]
+    sky130::mcon_draw horz
+
+    lassign $placed(input_mb_a) x1 y1 x2 y2
+    input_vwire $side m1 [strip input_mb_a 1 0] $y2 $wy2 0.23
+    set y_level [expr {($y1 + $y2) / 2.0}]
+    input_via1 $side [strip input_mb_a 1 1] $y_level
+    input_track $side $y_level [strip input_mb_a 1 1] $y_vertical
+    input_via1 $side $y_vertical $y_level
+    set gate [lindex [gates input_mb_a 0.32] 1]
+    input_hwire $side m1 $gate [finger input_mb_a 1 0] [strip input_mb_a 1 1]
+    set vbp_x [strip input_mb_a 1 1]
+    input_vwire $side m1 $vbp_x $gate $input(VBP)
+    input_via1 $side $vbp_x $input(VBP)
+
+    # Y riser from the quad to MB
+    input_vwire $side m1 $y_vertical [dict get $input_level(2) $y_net] $y_level
+}
+
+# ----------------------------------------------------------------------------
+# Block
+# ----------------------------------------------------------------------------
+
+proc draw_input {} {
+    global input input_level input_contact ring core placed at
+
+    set width  52.0
+    set height 30.0
+    set centre [expr {$width / 2.0}]
+    array set input [list width $width height $height rail 0.5 tap 0.8 vbn_x 8.0]
+
+    # device cells
+    device input_quad_up   sky130_fd_pr__nfet_01v8_lvt {w 6 l 1 nf 6 topc 0 guard 0}     nfetlvt
+    device input_quad_down sky130_fd_pr__nfet_01v8_lvt {w 6 l 1 nf 6 botc 0 guard 0}     nfetlvt
+    device input_m4        sky130_fd_pr__nfet_01v8     {w 5 l 0.15 nf 6 viagb 100}       nfet
+    device input_m5        sky130_fd_pr__nfet_01v8_lvt {w 4 l 1 nf 6 topc 0 viagb 100}   nfetlvt
+    device input_mls       sky130_fd_pr__nfet_01v8     {w 2 l 2 nf 1 botc 0 viagb 100}   nfet
+    device input_mb        sky130_fd_pr__pfet_01v8     {w 8 l 1 nf 1 topc 0 guard 0}     pfet
+    device input_cc        sky130_fd_pr__cap_mim_m3_1  {w 22 l 22}                       mimcap
+    load core_input
+
+    # ------------------------------------------------------------------------
+    # Floor plan
+    # ------------------------------------------------------------------------
+
+    # Two rows of the quad, gate contacts facing the channel between them.
+    # Rows start 0.475 um above the tap line, as the generator's own rings do.
+    set tap       $input(tap)
+    set row2      [expr {$tap + 0.475}]
+    set row1      [expr {$row2 + 6.0 + 2.2}]
+    set gap       1.5
+    set offset    [expr {$gap / 2.0 + 4.015}]
+    set input_contact(1) [list [expr {$row1 - 0.275}] $row1]
+    set input_contact(2) [list [expr {$row2 + 6.275}] [expr {$row2 + 6.0}]]
+
+    # met2 track levels over each row
+    set input_level(2) [dict create \
+        B   [expr {$row2 + 0.5}] \
+        A   [expr {$row2 + 1.5}] \
+        X_A [expr {$row2 + 2.5}]   X_B [expr {$row2 + 2.5}] \
+        Y_A [expr {$row2 + 3.5}]   Y_B [expr {$row2 + 3.5}]]
+    set input_level(1) [dict create \
+        Y_A [expr {$row1 + 0.5}] \
+        Y_B [expr {$row1 + 1.5}] \
+        X_A [expr {$row1 + 2.5}] \
+        X_B [expr {$row1 + 3.5}] \
+        A   [expr {$row1 + 4.5}]   B   [expr {$row1 + 4.5}]]
+    set input(INP) [expr {[lindex $input_contact(2) 0] + 0.5}]
+    set input(INN) [expr {[lindex $input_contact(1) 0] - 0.5}]
+
+    # quad ring, side verticals, middle verticals
+    set ring_x [expr {$offset + 4.015 + 0.425}]
+    set ring_top [expr {$row1 + 6.0 + 0.475}]
+    set input(x_column) [expr {$centre - $ring_x - 0.7}]
+    set input(y_column) [expr {$centre - $ring_x - 1.3}]
+    set a_x [expr {$centre - 0.35}]
+    set b_x [expr {$centre + 0.35}]
+
+    set input(VBN)     16.3
+    set input(VBP)     18.4
+    set input(G)       5.0
+    set exit_y          19.4
+    set pin_offset      1.5
+
+    # ------------------------------------------------------------------------
+    # Rails
+    # ------------------------------------------------------------------------
+
+    rect m1 0 0 $width 1.0
+    rect m1 0 [expr {$height - 1.0}] $width $height
+
+    # ------------------------------------------------------------------------
+    # Quad: M1 M3b | M3a M2 over M2 M3a | M3b M1
+    # ------------------------------------------------------------------------
+
+    set up   [expr {$row1 - [lindex $core(input_quad_up) 1]}]
+    set down [expr {$row2 - [lindex $core(input_quad_down) 1]}]
+    place input_quad_up   input_l1 [expr {$centre - $offset}] $up
+    place input_quad_up   input_r1 [expr {$centre + $offset}] $up
+    place input_quad_down input_l2 [expr {$centre - $offset}] $down
+    place input_quad_down input_r2 [expr {$centre + $offset}] $down
+
+    input_quad_cell input_l1 1 X_B A   INP Y_B INN {0 0}
+    input_quad_cell input_r1 1 X_A Y_A INP B   INN {1 1}
+    input_quad_cell input_l2 2 X_A B   INN Y_A INP {1 1}
+    input_quad_cell input_r2 2 X_B Y_B INN A   INP {0 0}
+
+    # tracks over the rows, each from its cell to its vertical
+    set target [dict create \
+        X_A $input(x_column)  X_B [input_x b $input(x_column)] \
+        Y_A $input(y_column)  Y_B [input_x b $input(y_column)] \
+        A   $a_x         B   $b_x]
+    foreach {row instance net strips} {
+        1 input_l1 X_B {0 6}  1 input_l1 A {2 2}  1 input_l1 Y_B {4 4}
+        1 input_r1 X_A {0 6}  1 input_r1 Y_A {2 2} 1 input_r1 B {4 4}
+        2 input_l2 X_A {0 6}  2 input_l2 B {2 2}  2 input_l2 Y_A {4 4}
+        2 input_r2 X_B {0 6}  2 input_r2 Y_B {2 2} 2 input_r2 A {4 4}
+    } {
+        set xs [list [dict get $target $net]]
+        foreach k $strips { lappend xs [strip $instance 1 $k] }
+        set y [dict get $input_level($row) $net]
+        input_track a $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+
+    # side verticals join the rows; the Y risers are finished by input_fvf
+    foreach side {a b} net_x {X_A X_B} net_y {Y_A Y_B} {
+        foreach net [list $net_x $net_y] x [list $input(x_column) $input(y_column)] {
+            set low  [dict get $input_level(2) $net]
+            set high [dict get $input_level(1) $net]
+            input_vwire $side m1 $x $low $high
+            input_via1 $side $x $low
+            input_via1 $side $x $high
+        }
+    }
+
+    # A and B down the middle gap, out of the top edge 3 um apart
+    foreach net {A B} x [list $a_x $b_x] sign {-1 1} {
+        set pin [expr {$centre + $sign * $pin_offset}]
+        vwire m1 $x [dict get $input_level(2) $net] $exit_y 0.3
+        via1 $x [dict get $input_level(2) $net]
+        via1 $x [dict get $input_level(1) $net]
+        via1 $x $exit_y
+        input_track a $exit_y $x $pin
+        rect m2 [expr {$pin - 0.15}] [expr {$exit_y - 0.15}] [expr {$pin + 0.15}] $height
+    }
+
+    # gate tracks in the channel
+    set inp_stubs [list [finger input_l1 1 1] [finger input_r1 1 2] \
+                        [finger input_l2 1 4] [finger input_r2 1 3]]
+    set inn_stubs [list [finger input_l1 1 3] [finger input_r1 1 4] \
+                        [finger input_l2 1 2] [finger input_r2 1 1]]
+    input_track a $input(INP) 0 [tcl::mathfunc::max {*}$inp_stubs]
+    input_track a $input(INN) [tcl::mathfunc::min {*}$inn_stubs] $width
+
+    # one tap ring round the array
+    area [expr {$centre - $ring_x}] $tap [expr {$centre + $ring_x}] $ring_top
+    sky130::subconn_guard_draw
+    area [expr {$centre - $ring_x + 0.5}] [expr {$tap - 0.085}] \
+         [expr {$centre + $ring_x - 0.5}] [expr {$tap + 0.085}]
+    sky130::mcon_draw horz
+
+    # ------------------------------------------------------------------------
+    # Followers and bias lines
+    # ------------------------------------------------------------------------
+
+    input_fvf a
+    input_fvf b
+    input_track a $input(VBN) 0 [input_x b $input(vbn_x)]
+    input_track a $input(VBP) 0 [input_x b [strip input_mb_a 1 1]]
+
+    # ------------------------------------------------------------------------
+    # Loop capacitors
+    # ------------------------------------------------------------------------
+
+    # Cc a is flipped so that both bottom-plate contact strips face outwards.
+    # The top plates come down on the centre line, where an m3 landing is
+    # 1.34 um clear of both capacitors (capm.11): Y_A below its via, Y_B
+    # above.
+    set cap_x 12.7
+    set cap_y [expr {$height / 2.0}]
+    box values 0 0 0 0
+    getcell input_cc h child 0 0 parent [format %.3fum $cap_x] [format %.3fum $cap_y]
+    identify input_cc_a
+    box values 0 0 0 0
+    getcell input_cc child 0 0 parent [format %.3fum [input_x b $cap_x]] [format %.3fum $cap_y]
+    identify input_cc_b
+
+    set plate_edge [expr {$cap_x - [lindex $core(input_cc) 0] - 0.2}]
+    foreach side {a b} net {Y_A Y_B} sign {-1 1} {
+        set y [dict get $input_level(1) $net]
+        set x [input_x $side $centre]
+        via2 $centre $y
+        input_rect $side m3 [expr {$x - 0.17}] [expr {$y - $sign * 0.17}] \
+                            [expr {$x + 0.17}] [expr {$y + $sign * 0.8}]
+        input_rect $side m4 [expr {$plate_edge - 0.6}] [expr {$y + $sign * 0.3}] \
+                            [expr {$x + 0.17}] [expr {$y + $sign * 0.9}]
+        via3 $centre [expr {$y + $sign * 0.6}]
+
+        input_rect $side m3 1.6 0.2 2.4 [expr {$cap_y + [lindex $ring(input_cc) 1] + 0.4}]
+        via2 [input_x $side 2.0] $input(rail)
+        input_hwire $side m2 $input(rail) 2.0 2.7 0.38
+        input_via1 $side 2.7 $input(rail)
+    }
+
+    # ------------------------------------------------------------------------
+    # Ports
+    # ------------------------------------------------------------------------
+
+    set gd_y [expr {([lindex $placed(input_m5_a) 1] + [lindex $placed(input_m5_a) 3]) / 2.0}]
+    set a_pin [expr {$centre - $pin_offset}]
+    set b_pin [expr {$centre + $pin_offset}]
+    set index 0
+    foreach {name edge position} [list \
+        VDD  rail   [expr {$height - 0.5}] \
+        VSS  rail   0.5 \
+        INP  left   $input(INP) \
+        INN  right  $input(INN) \
+        A    top    $a_pin \
+        B    top    $b_pin \
+        GD_A left   $gd_y \
+        G_A  left   $input(G) \
+        GD_B right  $gd_y \
+        G_B  right  $input(G) \
+        VBP  left   $input(VBP) \
+        VBN  left   $input(VBN)] {
+        set low  [expr {$position - 0.15}]
+        set high [expr {$position + 0.15}]
+        switch $edge {
+            rail  { input_label $name m1 0 [expr {$position - 0.5}] 1.0 [expr {$position + 0.5}] [incr index] }
+            left  { input_label $name m2 0 $low 0.5 $high [incr index] }
+            right { input_label $name m2 [expr {$width - 0.5}] $low $width $high [incr index] }
+            top   { input_label $name m2 $low [expr {$height - 0.5}] $high $height [incr index] }
+        }
+    }
+    port VDD use power
+    port VSS use ground
+    save core_input
+}
+
+# ============================================================================
+# Load and output stage
+# ============================================================================
+
+# ----------------------------------------------------------------------------
+# Local helpers
+# ----------------------------------------------------------------------------
+
+# via1 at both ends of a met2 riser
+proc load_drop {x y1 y2} {
+    via1 $x $y1
+    vwire m2 $x $y1 $y2
+    via1 $x $y2
+}
+
+# n-well with its tap ring on the centre line x1 y1 x2 y2
+proc load_nwell {x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    sky130::nwell_draw
+}
+
+# substrate tap ring on the centre line x1 y1 x2 y2
+proc load_ptap {x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    sky130::subconn_guard_draw
+}
+
+# contacts from a ring's local interconnect up to met1
+proc load_mcon {x1 y x2} {
+    area $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    sky130::mcon_draw horz
+}
+
+# labelled port on a small rect of one metal
+proc load_port {name layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
+    area $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# ----------------------------------------------------------------------------
+# core_load: M6a/M6b, RFA/RLA/RFB/RLB and the range switches
+# ----------------------------------------------------------------------------
+
+proc draw_load {} {
+    global placed
+
+    # Resistor row of 26 columns at 1.17 um: dummies at -1 and 24, RL in
+    # 0..9 and 14..23 (17 um segments), RF in 10..13 (13.5 um segments).
+    # A sits on even columns left of the centre and odd ones right of it,
+    # so each resistor has its centroid on the middle of the row.
+    set width  62.0
+    set height 39.5
+    set xc     [expr {$width / 2.0}]
+    set ya     14.7
+    set aline  [expr {$xc - 4 * 1.17}]
+    set bline  [expr {$xc + 4 * 1.17}]
+
+    device load_rl sky130_fd_pr__res_high_po_0p69 {l 17 nx 11 guard 0}        xhrpoly
+    device load_rf sky130_fd_pr__res_high_po_0p69 {l 13.5 nx 4 guard 0}       xhrpoly
+    device load_m6 sky130_fd_pr__pfet_01v8        {w 3 l 0.18 nf 10 guard 0}  pfet
+    device load_sn sky130_fd_pr__nfet_01v8_lvt    {w 5 l 0.15 nf 8 viagb 100} nfetlvt
+    device load_sp sky130_fd_pr__pfet_01v8        {w 5 l 0.15 nf 6 guard 0}   pfet
+
+    load core_load
+
+    # ------------------------------------------------------------------------
+    # Resistor array
+    # ------------------------------------------------------------------------
+
+    for {set p -1} {$p <= 24} {incr p} {
+        set column($p) [expr {$xc + ($p - 11.5) * 1.17}]
+    }
+    place load_rl xrla $column(4)  $ya
+    place load_rf xrf  $xc         $ya
+    place load_rl xrlb $column(19) $ya
+
+    # pad via heights, top (t) and bottom (b)
+    for {set p -1} {$p <= 24} {incr p} {
+        set instance [expr {$p <= 9 ? "xrla" : ($p <= 13 ? "xrf" : "xrlb")}]
+        lassign [ends $instance] upper lower
+        set pad($p,t) [expr {$upper + 0.75}]
+        set pad($p,b) [expr {$lower - 0.75}]
+    }
+
+    # tracks above (t1..t6) and below (b1..b4) the row
+    set top [expr {[lindex [ends xrla] 0] + 1.0525}]
+    foreach k {1 2 3 4 5 6} {
+        set track(t$k) [expr {$top + 0.6 * $k}]
+    }
+    foreach k {1 2 3 4} {
+        set track(b$k) [expr {4.25 - 0.6 * $k}]
+    }
+
+    # series bridges
+    set bridges {
+        t1 {3 5}   t1 {7 9}   t1 {14 16} t1 {18 20}
+        t2 {2 4}   t2 {6 8}   t2 {15 17} t2 {19 21}
+        b1 {0 2}   b1 {4 6}   b1 {8 15}  b1 {17 19} b1 {21 23}
+        b2 {1 3}   b2 {5 7}   b2 {9 14}  b2 {16 18} b2 {20 22}
+        b3 {11 12}
+        b4 {10 13}
+    }
+    foreach {name pair} $bridges {
+        set y   $track($name)
+        set end [string index $name 0]
+        foreach p $pair {
+            load_drop $column($p) $pad($p,$end) $y
+        }
+        hwire m1 $y $column([lindex $pair 0]) $column([lindex $pair 1]) 0.26
+    }
+
+    # row terminals: A, B, MA, MB and C
+    set left  [expr {$xc - 16.45}]
+    set right [expr {$xc + 16.45}]
+    foreach {name p} {t6 10 t6 12 t3 0 t3 13 t4 11 t4 22 t5 1 t5 23} {
+        load_drop $column($p) $pad($p,t) $track($name)
+    }
+    via1 $aline $track(t6)
+    via1 $bline $track(t6)
+    hwire m1 $track(t6) $aline $column(10) 0.26
+    hwire m1 $track(t6) $column(12) $bline 0.26
+    hwire m1 $track(t3) $left $column(13) 0.26
+    hwire m1 $track(t4) $column(11) $right 0.26
+    hwire m1 $track(t5) [expr {$left - 0.7}] [expr {$right + 0.7}] 0.26
+
+    # dummy columns
+    foreach p {-1 24} {
+        via1 $column($p) $pad($p,t)
+        via1 $column($p) $pad($p,b)
+        vwire m2 $column($p) $pad($p,t) 1.1
+        via1 $column($p) 1.1
+    }
+
+    # tap ring round the row and its tracks
+    set ringx [expr {$column(24) - $xc + 1.1}]
+    load_ptap [expr {$xc - $ringx}] 1.1 [expr {$xc + $ringx}] [expr {$track(t6) + 0.7}]
+    load_mcon [expr {$xc - $ringx + 0.5}] 1.1 [expr {$xc + $ringx - 0.5}]
+
+    # ------------------------------------------------------------------------
+    # Load pair
+    # ------------------------------------------------------------------------
+
+    # Ten fingers of 3 um: dummies at 0 and 9, drains A B B A on strips
+    # 2 4 6 8. Below 0.26 um the gate contacts alternate, odd fingers on top.
+    set ym 35.7
+    place load_m6 xm6 $xc $ym
+    set l 0.18
+    lassign [gates xm6 0.32] gtop gbot
+    lassign $placed(xm6) x1 y1 x2 y2
+    set ringtop [expr {$ym + 2.9}]
+    set ringbot [expr {$ym - 2.5}]
+    load_nwell [expr {$xc - 3.3}] $ringbot [expr {$xc + 3.3}] $ringtop
+    load_mcon [expr {$xc - 2.9}] $ringtop [expr {$xc + 2.9}]
+
+    # sources and the dummy drains up to the ring
+    set upper [expr {$y2 - 0.4}]
+    foreach k {0 1 3 5 7} {
+        load_drop [strip xm6 $l $k] $upper $ringtop
+    }
+
+    # right dummy: strips 9, 10 and its gate share one met2 plate
+    set s9  [strip xm6 $l 9]
+    set s10 [strip xm6 $l 10]
+    foreach x [list $s9 $s10] {
+        via1 $x $upper
+        via1 $x $ringtop
+    }
+    via1 [finger xm6 $l 9] $gtop
+    rect m2 [expr {$s9 - 0.13}] [expr {$gtop - 0.16}] [expr {$s10 + 0.13}] [expr {$ringtop + 0.16}]
+    rect m2 [expr {$s9 - 0.13}] [expr {$upper - 0.16}] [expr {$s10 + 0.13}] $gtop
+
+    # left dummy gate down to the ring
+    vwire m1 [finger xm6 $l 0] $gbot $ringbot 0.23
+    load_mcon [expr {[finger xm6 $l 0] - 0.3}] $ringbot [expr {[finger xm6 $l 0] + 0.3}]
+
+    # gate straps, joined round the right side
+    set side [expr {$xc + 2.85}]
+    set over [expr {$gtop + 0.6}]
+    hwire m1 $gtop [finger xm6 $l 1] [finger xm6 $l 7] 0.23
+    hwire m1 $gbot [finger xm6 $l 2] $side 0.23
+    vwire m1 [finger xm6 $l 7] $gtop $over 0.23
+    hwire m1 $over [finger xm6 $l 7] $side 0.23
+    load_drop $side $gbot $over
+
+    # C from the row up the centre line
+    load_drop $xc $track(t5) $gbot
+
+    # drains down to the A and B buses, drawn as mirror images
+    set abus 31.8
+    set bbus 32.4
+    set lower [expr {$y1 + 0.4}]
+    foreach k {2 8} {
+        load_drop [strip xm6 $l $k] $lower $abus
+    }
+    foreach k {4 6} {
+        load_drop [strip xm6 $l $k] $lower $bbus
+    }
+    hwire m1 $abus $aline [strip xm6 $l 8] 0.3
+    hwire m1 $bbus [strip xm6 $l 2] $bline 0.3
+    via1 $aline $abus
+    via1 $bline $bbus
+
+    # ------------------------------------------------------------------------
+    # Range switches
+    # ------------------------------------------------------------------------
+
+    # SNA and SPA stand left of the row, SNB and SPB mirrored on the right.
+    # Each switch has MA or MB on its even strips and C on its odd ones.
+    set ysn      4.1
+    set ysp      24.85
+    set fastbus  30.4
+    set fastbbus 31.0
+    set fastpin  34.0
+    set fastbpin 31.6
+    foreach sign {-1 1} side {a b} {
+        set xs   [expr {$xc + $sign * 24.0}]
+        set exit [expr {$xc + $sign * 20.8}]
+        set xm   [expr {$xc + $sign * 16.45}]
+        set xcv  [expr {$xc + $sign * 17.15}]
+        set xf   [expr {$xc + $sign * 17.85}]
+        set xfb  [expr {$xc + $sign * 18.55}]
+
+        foreach {cell instance ys nf gap gate top} [list \
+                load_sn xsn$side $ysn 8 0.275 $xf  [expr {$sign < 0 ? $fastpin : $fastbus}] \
+                load_sp xsp$side $ysp 6 0.32  $xfb [expr {$sign < 0 ? $fastbpin : $fastbbus}]] {
+            set l 0.15
+            place $cell $instance $xs $ys
+            # strip buses in met2 across the device, met1 beyond it
+            set outer [expr {$sign < 0 ? 0 : $nf}]
+            foreach {k y net} [list 0 [expr {$ys + 1.5}] $xm 1 [expr {$ys - 1.5}] $xcv] {
+                for {} {$k <= $nf} {incr k 2} {
+                    via1 [strip $instance $l $k] $y
+                }
+                hwire m2 $y [strip $instance $l $outer] $exit 0.3
+                via1 $exit $y
+                hwire m1 $y $exit $net 0.26
+                via1 $net $y
+            }
+
+            # gate straps out to the control riser
+            lassign [gates $instance $gap] gtop gbot
+            hwire m1 $gtop [finger $instance $l [expr {$sign < 0 ? 1 : $nf - 1}]] $gate 0.23
+            hwire m1 $gbot [finger $instance $l [expr {$sign < 0 ? 0 : $nf - 2}]] $gate 0.23
+            via1 $gate $gtop
+            load_drop $gate $gbot $top
+        }
+
+        # n-well of the PMOS switch, tapped up to the VDD rail
+        set ringtop [expr {$ysp + 3.5}]
+        load_nwell [expr {$xs - 2.3}] [expr {$ysp - 3.5}] [expr {$xs + 2.3}] $ringtop
+        load_mcon [expr {$xs - 1.9}] $ringtop [expr {$xs + 1.9}]
+        vwire m1 $xs $ringtop [expr {$height - 0.5}] 0.3
+
+        # MA or MB, and C, up to the row tracks
+        set mtrack [expr {$sign < 0 ? $track(t3) : $track(t4)}]
+        vwire m2 $xm  [expr {$ysn + 1.5}] $mtrack
+        vwire m2 $xcv [expr {$ysn - 1.5}] $track(t5)
+        via1 $xm $mtrack
+        via1 $xcv $track(t5)
+    }
+
+    # FAST and FAST_B across the top of the row
+    foreach y [list $fastbus $fastbbus] pin [list $fastpin $fastbpin] offset {17.85 18.55} {
+        hwire m1 $y [expr {$xc - $offset}] [expr {$xc + $offset}] 0.3
+        via1 [expr {$xc - $offset}] $y
+        via1 [expr {$xc + $offset}] $y
+        hwire m2 $pin 0.15 [expr {$xc - $offset}] 0.3
+    }
+
+    # ------------------------------------------------------------------------
+    # Rails and ports
+    # ------------------------------------------------------------------------
+
+    rect m1 0 0 $width 1.0
+    rect m1 0 [expr {$height - 1.0}] $width $height
+    vwire m2 $aline 0.15 [expr {$height - 0.15}] 0.3
+    vwire m2 $bline 0.15 [expr {$height - 0.15}] 0.3
+
+    load_port VDD    m1 0 [expr {$height - 1.0}] 1.0 $height 1
+    load_port VSS    m1 0 0 1.0 1.0 2
+    load_port A      m2 [expr {$aline - 0.15}] 0 [expr {$aline + 0.15}] 1.0 3
+    load_port B      m2 [expr {$bline - 0.15}] 0 [expr {$bline + 0.15}] 1.0 4
+    load_port FAST   m2 0 [expr {$fastpin - 0.15}] 1.0 [expr {$fastpin + 0.15}] 5
+    load_port FAST_B m2 0 [expr {$fastbpin - 0.15}] 1.0 [expr {$fastbpin + 0.15}] 6
+    port VDD use power
+    port VSS use ground
+
+    save core_load
+}
+
+# ----------------------------------------------------------------------------
+# core_output: M7/M8, M7c/M8c, M9/M10, M9c/M10c and XCO
+# ----------------------------------------------------------------------------
+
+proc draw_output {} {
+    global placed
+
+    set width  62.0
+    set height 58.7
+    set xc     [expr {$width / 2.0}]
+    set aline  [expr {$xc - 4 * 1.17}]
+    set bline  [expr {$xc + 4 * 1.17}]
+
+    device output_mn  sky130_fd_pr__nfet_01v8    {w 4 l 1 nf 10 guard 0 botc 0}     nfet
+    device output_c9  sky130_fd_pr__nfet_01v8    {w 6 l 0.25 nf 8 guard 0}          nfet
+    device output_c10 sky130_fd_pr__nfet_01v8    {w 6 l 0.25 nf 5 guard 0}          nfet
+    device output_m78 sky130_fd_pr__pfet_01v8    {w 5.5 l 0.18 nf 11 guard 0}       pfet
+    device output_mc  sky130_fd_pr__pfet_01v8    {w 4.25 l 0.3 nf 18 guard 0 botc 0} pfet
+    device output_co  sky130_fd_pr__cap_mim_m3_1 {w 54 l 54}                        mimcap
+
+    load core_output
+
+    # bus heights
+    set n10bus 7.75
+    set dbus   16.2
+    set outbus 16.8
+    set pbus   18.6
+    set vbpc   27.07
+    set pring  27.9
+
+    # ------------------------------------------------------------------------
+    # Mirror pair M9/M10
+    # ------------------------------------------------------------------------
+
+    # Ten fingers of 4/1: dummies at 0 and 9, drains N10 N9 N9 N10 on
+    # strips 2 4 6 8, gate contacts on top only.
+    set l 1
+    place output_mn xmn $xc 4.755
+    lassign $placed(xmn) x1 y1 x2 y2
+    set gate  [lindex [gates xmn 0.275] 0]
+    set lower [expr {$y1 + 0.4}]
+    set upper [expr {$y2 - 0.4}]
+
+    foreach k {3 5 7} {
+        load_drop [strip xmn $l $k] $lower 1.1
+    }
+    foreach {first dummy} {0 0 9 9} {
+        set left  [strip xmn $l $first]
+        set right [strip xmn $l [expr {$first + 1}]]
+        foreach x [list $left $right] {
+            via1 $x $lower
+            via1 $x 1.1
+        }
+        via1 [finger xmn $l $dummy] $gate
+        rect m2 [expr {$left - 0.13}] 0.94 [expr {$right + 0.13}] [expr {$gate + 0.16}]
+    }
+    hwire m1 $gate [finger xmn $l 1] [finger xmn $l 8] 0.23
+    foreach k {2 8} {
+        load_drop [strip xmn $l $k] $upper $n10bus
+    }
+
+    # N9 goes straight up into the M9c source bus
+    set cascode 11.6
+    set sources [expr {$cascode - 3.0 + 0.8}]
+    set drains  [expr {$cascode + 3.0 - 0.6}]
+    foreach k {4 6} {
+        via1 [strip xmn $l $k] $upper
+        vwire m2 [strip xmn $l $k] $upper $sources
+    }
+
+    # ------------------------------------------------------------------------
+    # Cascodes M9c/M10c
+    # ------------------------------------------------------------------------
+
+    # M10c in two halves either side of M9c. The outer finger of each half
+    # is a dummy tied to N10, so the gaps that carry A and B stay clear.
+    set l 0.25
+    place output_c9  xc9  $xc $cascode
+    place output_c10 xc10a [expr {$xc - 6.8}] $cascode
+    place output_c10 xc10b [expr {$xc + 6.8}] $cascode
+    lassign [gates xc9 0.275] gtop gbot
+    set vbnc $gtop
+
+    foreach k {0 2 4 6 8} {
+        via1 [strip xc9 $l $k] $sources
+    }
+    hwire m2 $sources [strip xc9 $l 0] [strip xc9 $l 8] 0.3
+    foreach k {1 3 5 7} {
+        load_drop [strip xc9 $l $k] $drains $dbus
+    }
+
+    foreach instance {xc10a xc10b} n10 {{0 1 3 5} {0 2 4 5}} out {{2 4} {1 3}} dummy {0 4} tap {3 2} {
+        foreach k $n10 {
+            via1 [strip $instance $l $k] $sources
+        }
+        hwire m2 $sources [strip $instance $l 0] [strip $instance $l 5] 0.3
+        vwire m2 [strip $instance $l $tap] $sources $n10bus
+        via1 [strip $instance $l $tap] $n10bus
+        foreach k $out {
+            load_drop [strip $instance $l $k] $drains $outbus
+        }
+        vwire m1 [finger $instance $l $dummy] $gbot $n10bus 0.23
+    }
+    hwire m1 $n10bus [finger xc10a $l 0] [finger xc10b $l 4] 0.26
+
+    # VBNC straps, joined in both gaps and taken out to the left edge
+    hwire m1 $gtop 1.0 [finger xc10b $l 3] 0.23
+    hwire m1 $gbot [finger xc10a $l 2] [finger xc10b $l 2] 0.23
+    foreach x [list [expr {$xc - 3.3}] [expr {$xc + 3.3}]] {
+        load_drop $x $gtop $gbot
+    }
+
+    # D back down to the mirror gates
+    set feed [expr {$xc + 2.75}]
+    load_drop $feed $dbus 7.2
+    rect m1 [expr {$feed - 0.13}] $gate [expr {$feed + 0.13}] 7.2
+
+    # tap ring round both rows
+    load_ptap [expr {$xc - 9.2}] 1.1 [expr {$xc + 9.2}] 15.6
+    load_mcon [expr {$xc - 8.8}] 1.1 [expr {$xc + 8.8}]
+
+    # ------------------------------------------------------------------------
+    # Source pair M7/M8
+    # ------------------------------------------------------------------------
+
+    # Eleven fingers of 5.5 um: M7 on 1..4, M8 on 6..9, dummies at 0, 5
+    # and 10. Odd fingers have their gate contacts on top.
+    set l 0.18
+    set yp 22.8
+    place output_m78 xm78 $xc $yp
+    lassign $placed(xm78) x1 y1 x2 y2
+    lassign [gates xm78 0.32] gtop gbot
+    set lower [expr {$y1 + 0.4}]
+    set upper [expr {$y2 - 0.4}]
+    set below [expr {$gbot - 0.6}]
+
+    foreach k {1 3 8 10} {
+        load_drop [strip xm78 $l $k] $upper $pring
+    }
+    foreach {first dummy y} [list 0 0 $gbot 5 5 $gtop 10 10 $gbot] {
+        set left  [strip xm78 $l $first]
+        set right [strip xm78 $l [expr {$first + 1}]]
+        foreach x [list $left $right] {
+            via1 $x $upper
+            via1 $x $pring
+        }
+        via1 [finger xm78 $l $dummy] $y
+        rect m2 [expr {$left - 0.13}] [expr {min($y, $upper) - 0.16}] [expr {$right + 0.13}] [expr {$pring + 0.16}]
+    }
+
+    # gates, each half strapped out to its own line
+    set gates78 $gtop
+    foreach line [list $aline $bline] inner {3 7} bottom {{2 4} {6 8}} drains {{2 4} {7 9}} outer {2 8} {
+        hwire m1 $gtop $line [finger xm78 $l $inner] 0.23
+        hwire m1 $gbot [finger xm78 $l [lindex $bottom 0]] [finger xm78 $l [lindex $bottom 1]] 0.23
+        vwire m1 [finger xm78 $l $outer] $below $gbot 0.23
+        hwire m1 $below $line [finger xm78 $l $outer] 0.23
+        via1 $line $below
+        via1 $line $gtop
+        foreach k $drains {
+            load_drop [strip xm78 $l $k] $lower $pbus
+        }
+    }
+
+    # ------------------------------------------------------------------------
+    # Cascodes M7c/M8c
+    # ------------------------------------------------------------------------
+
+    # Eighteen fingers of 4.25 um with a dummy at each end, tied to the
+    # source next to it (gate, drain and source on P7 or P8).
+    set l 0.3
+    foreach instance {xm7c xm8c} sign {-1 1} drop {8 9} {
+        place output_mc $instance [expr {$xc + $sign * 10.665}] 24.205
+        lassign $placed($instance) x1 y1 x2 y2
+        set gtop  [lindex [gates $instance 0.32] 0]
+        set lower [expr {$y1 + 0.4}]
+        set bus   [expr {$sign < 0 ? $outbus : $dbus}]
+        foreach k {0 1 3 5 7 9 11 13 15 17 18} {
+            load_drop [strip $instance $l $k] $lower $pbus
+        }
+        for {set k 2} {$k <= 16} {incr k 2} {
+            load_drop [strip $instance $l $k] $lower $bus
+        }
+        hwire m1 $gtop [finger $instance $l 1] [finger $instance $l 16] 0.23
+        foreach {k i} {0 0 18 17} {
+            set xs [strip $instance $l $k]
+            set xf [finger $instance $l $i]
+            rect m1 [expr {$xs - 0.145}] [expr {$y2 - 0.3}] [expr {$xs + 0.145}] [expr {$gtop + 0.115}]
+            rect m1 [expr {min($xs, $xf) - 0.145}] [expr {$gtop - 0.115}] [expr {max($xs, $xf) + 0.145}] [expr {$gtop + 0.115}]
+        }
+        load_drop [finger $instance $l $drop] $gtop $vbpc
+    }
+    hwire m1 $vbpc 1.0 [finger xm8c $l 9] 0.3
+    hwire m1 $pbus [strip xm7c $l 0] [strip xm78 0.18 4] 0.3
+    hwire m1 $pbus [strip xm78 0.18 7] [strip xm8c $l 18] 0.3
+
+    # D and OUT buses
+    hwire m1 $dbus [strip xc9 0.25 1] [strip xm8c $l 16] 0.3
+    hwire m1 $outbus [strip xm7c $l 2] [expr {$width - 1.0}] 0.3
+
+    # n-well ring, strapped up to the VDD rail
+    load_nwell [expr {$xc - 17.0}] 17.8 [expr {$xc + 17.0}] $pring
+    load_mcon [expr {$xc - 16.6}] $pring [expr {$xc + 16.6}]
+    foreach x [list [expr {$xc - 14.0}] [expr {$xc + 14.0}]] {
+        vwire m1 $x [expr {$pring + 0.6}] [expr {$height - 1.1}] 1.2
+    }
+
+    # ------------------------------------------------------------------------
+    # Output capacitor
+    # ------------------------------------------------------------------------
+
+    # The bottom plate drops to the VSS rail on a met3 tab. The top plate
+    # climbs past the bottom plate on met4 before it turns down to OUT.
+    set cy 28.4
+    place output_co xco $xc $cy
+    set tab [expr {$xc + 20.0}]
+    rect m3 [expr {$tab - 0.5}] 0.2 [expr {$tab + 0.5}] 2.0
+    via2 $tab 0.55
+    hwire m2 0.55 $tab [expr {$tab + 0.8}] 0.38
+    via1 [expr {$tab + 0.8}] 0.55
+
+    set tap 57.0
+    rect m4 [expr {$tab - 0.5}] [expr {$cy + 25.8}] [expr {$tab + 0.5}] [expr {$tap + 0.2}]
+    via3 $tab $tap
+    hwire m3 $tap $tab [expr {$tab + 0.8}] 0.34
+    via2 [expr {$tab + 0.8}] $tap
+    vwire m2 [expr {$tab + 0.8}] $tap $outbus
+    via1 [expr {$tab + 0.8}] $outbus
+
+    # ------------------------------------------------------------------------
+    # Rails and ports
+    # ------------------------------------------------------------------------
+
+    rect m1 0 0 $width 1.0
+    rect m1 0 [expr {$height - 1.0}] $width $height
+    vwire m2 $aline 0.15 $gates78
+    vwire m2 $bline 0.15 $gates78
+    foreach y [list $vbpc $vbnc] {
+        via1 1.0 $y
+        hwire m2 $y 0.15 1.0 0.3
+    }
+    via1 [expr {$width - 1.0}] $outbus
+    hwire m2 $outbus [expr {$width - 1.0}] [expr {$width - 0.15}] 0.3
+
+    load_port VDD  m1 0 [expr {$height - 1.0}] 1.0 $height 1
+    load_port VSS  m1 0 0 1.0 1.0 2
+    load_port A    m2 [expr {$aline - 0.15}] 0 [expr {$aline + 0.15}] 1.0 3
+    load_port B    m2 [expr {$bline - 0.15}] 0 [expr {$bline + 0.15}] 1.0 4
+    load_port OUT  m2 [expr {$width - 0.5}] [expr {$outbus - 0.15}] $width [expr {$outbus + 0.15}] 5
+    load_port VBPC m2 0 [expr {$vbpc - 0.15}] 0.5 [expr {$vbpc + 0.15}] 6
+    load_port VBNC m2 0 [expr {$vbnc - 0.15}] 0.5 [expr {$vbnc + 0.15}] 7
+    port VDD use power
+    port VSS use ground
+
+    save core_output
+}
+
+# ============================================================================
+# Core: input, load and output sections stacked
+# ============================================================================
+
+# Places a drawn block with its lower-left corner at x, y.
+proc block {cell instance x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    identify $instance
+}
+
+# met2 stub along y from x1 to x2 with a port label at the x2 end
+proc edge_port {name y x1 x2 index} {
+    hwire m2 $y $x1 $x2 0.3
+    set end [expr {$x2 > $x1 ? $x2 - 0.5 : $x2}]
+    area $end [expr {$y - 0.15}] [expr {$end + 0.5}] [expr {$y + 0.15}]
+    label $name c m2
+    port make $index
+}
+
+# via1 and via2 stacked, met1 to met3
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+proc draw_core {} {
+    global core_size core_pin placed
+
+    draw_input
+    draw_load
+    draw_output
+    device core_cout sky130_fd_pr__cap_mim_m3_1 {w 26 l 26} mimcap
+
+    # Supply straps run in met3 down both sides, VSS on the left and VDD on
+    # the right, clear of the capacitor plates by more than capm's 1.34 um.
+    set side   3.0
+    set width  [expr {62.0 + 2 * $side}]
+    set input  [expr {$side + 5.0}]
+    set load_y 33.0
+    set out_y  [expr {$load_y + 39.5 + 2.0}]
+    set height [expr {$out_y + 58.7}]
+    array set core_size [list width $width height $height]
+
+    load amidra_core
+    block core_input  input_0  $input 0
+    block core_load   load_0   $side  $load_y
+    block core_output output_0 $side  $out_y
+
+    # ------------------------------------------------------------------------
+    # Rails and straps
+    # ------------------------------------------------------------------------
+
+    set vss_rails [list 0.5 [expr {$load_y + 0.5}] [expr {$out_y + 0.5}]]
+    set vdd_rails [list 29.5 [expr {$load_y + 39.0}] [expr {$height - 0.5}]]
+    foreach y [concat $vss_rails $vdd_rails] {
+        rect m1 0 [expr {$y - 0.5}] $width [expr {$y + 0.5}]
+    }
+    rect m3 0.5 0 2.5 $height
+    rect m3 [expr {$width - 2.5}] 0 [expr {$width - 0.5}] $height
+    foreach y $vss_rails {
+        foreach x {1.0 2.0} { stack $x $y }
+    }
+    foreach y $vdd_rails {
+        foreach x [list [expr {$width - 2.0}] [expr {$width - 1.0}]] { stack $x $y }
+    }
+
+    # ------------------------------------------------------------------------
+    # Second plate of C_out
+    # ------------------------------------------------------------------------
+
+    # The load section has no met3 or met4, so a second plate sits over it.
+    # Its top plate climbs on met4 into the top plate of the first, and its
+    # bottom plate reaches the VSS strap on a met3 tab.
+    set plate_x [expr {$side + 31.0}]
+    set plate_y [expr {$load_y + 19.75}]
+    place core_cout cout_0 $plate_x $plate_y
+    lassign $placed(cout_0) x1 y1 x2 y2
+    rect m4 [expr {$plate_x - 1.0}] [expr {$y2 - 2.0}] [expr {$plate_x + 1.0}] [expr {$out_y + 4.0}]
+    rect m3 1.5 [expr {$plate_y - 0.5}] [expr {$x1 - 0.05}] [expr {$plate_y + 0.5}]
+
+    # ------------------------------------------------------------------------
+    # A and B between the sections
+    # ------------------------------------------------------------------------
+
+    # The input section is narrower, so its A and B jog outwards in met2 to
+    # the load's columns, symmetrically about the centre.
+    set jog [expr {$load_y - 1.5}]
+    foreach {from to} [list [expr {$input + 24.5}] [expr {$side + 26.32}] \
+                            [expr {$input + 27.5}] [expr {$side + 35.68}]] {
+        vwire m2 $from 30.0 $jog 0.3
+        hwire m2 $jog $from $to 0.3
+        vwire m2 $to $jog $load_y 0.3
+        vwire m2 $to [expr {$load_y + 39.5}] $out_y 0.3
+    }
+
+    # ------------------------------------------------------------------------
+    # Ports
+    # ------------------------------------------------------------------------
+
+    # core_pin(NET) keeps the height of each side port for the top cell
+    set right_in [expr {$input + 52.0}]
+    set right_out [expr {$side + 62.0}]
+    set index 1
+    foreach {name edge y from} [list \
+        INP    left  8.05                     $input \
+        G_A    left  5.0                      $input \
+        GD_A   left  26.125                   $input \
+        VBP    left  18.4                     $input \
+        VBN    left  16.3                     $input \
+        FAST   left  [expr {$load_y + 34.0}]  $side \
+        FAST_B left  [expr {$load_y + 31.6}]  $side \
+        VBPC   left  [expr {$out_y + 27.07}]  $side \
+        VBNC   left  [expr {$out_y + 14.875}] $side \
+        INN    right 8.7                      $right_in \
+        G_B    right 5.0                      $right_in \
+        GD_B   right 26.125                   $right_in \
+        OUT    right [expr {$out_y + 16.8}]   $right_out] {
+        set core_pin($name) $y
+        if {$edge eq "left"} {
+            edge_port $name $y $from 0 [incr index]
+        } else {
+            edge_port $name $y $from $width [incr index]
+        }
+    }
+    foreach {name y} [list VSS 0.5 VDD [expr {$height - 0.5}]] {
+        area 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}]
+        label $name c m1
+        port make [incr index]
+    }
+    port VDD use power
+    port VSS use ground
+    save amidra_core
+}
+
+# ============================================================================
+# Top cell
+# ============================================================================
+
+# Channel track: a met2 stub from (x1, y1) to the track at x, a met3 run up
+# or down to y2, and a met2 stub on to x2.
+proc track {x x1 y1 y2 x2} {
+    hwire m2 $y1 $x1 $x 0.3
+    via2 $x $y1
+    vwire m3 $x $y1 $y2 0.4
+    via2 $x $y2
+    hwire m2 $y2 $x $x2 0.3
+}
+
+proc draw_top {} {
+    global core_size core_pin
+
+    draw_bias
+    draw_core
+
+    # bias on the left, its range and bias lines crossing a channel of met3
+    # tracks to the left edge of the core
+    set bias_y  45.0
+    set channel 12.0
+    set core_x  [expr {57.5 + $channel}]
+    set width   [expr {$core_x + $core_size(width) + 4.0}]
+
+    load amidra
+    block amidra_bias bias_0 0 $bias_y
+    block amidra_core core_0 $core_x 0
+
+    # ------------------------------------------------------------------------
+    # Bias and range lines
+    # ------------------------------------------------------------------------
+
+    set bias_pin [dict create VBP 18.8 VBN 20.8 VBPC 22.8 VBNC 24.8 FAST 26.8 FAST_B 28.8]
+    set x [expr {57.5 + 1.5}]
+    foreach net {VBP VBN VBPC VBNC FAST FAST_B} {
+        track $x 57.5 [expr {$bias_y + [dict get $bias_pin $net]}] $core_pin($net) $core_x
+        set x [expr {$x + 1.2}]
+    }
+
+    # supplies: the bias rails drop to the load's rails of the core
+    set load_vss 33.5
+    set load_vdd [expr {33.0 + 39.0}]
+    foreach {y1 y2} [list [expr {$bias_y + 0.5}] $load_vss [expr {$bias_y + 29.5}] $load_vdd] {
+        hwire m1 $y1 57.5 [expr {$x + 0.2}] 1.0
+        stack $x $y1
+        vwire m3 $x $y1 $y2 0.6
+        stack $x $y2
+        hwire m1 $y2 [expr {$x - 0.2}] $core_x 1.0
+        set x [expr {$x + 1.4}]
+    }
+
+    # ------------------------------------------------------------------------
+    # FVF joins
+    # ------------------------------------------------------------------------
+
+    set left  [expr {$core_x - 1.5}]
+    set right [expr {$core_x + $core_size(width) + 1.5}]
+    track $left  $core_x $core_pin(GD_A) $core_pin(G_A) $core_x
+    track $right [expr {$right - 1.5}] $core_pin(GD_B) $core_pin(G_B) [expr {$right - 1.5}]
+
+    # ------------------------------------------------------------------------
+    # Pins
+    # ------------------------------------------------------------------------
+
+    set index 0
+    foreach {name x1 y x2} [list \
+        IBIAS 0.0 [expr {$bias_y + 6.45}]  0.75 \
+        RNG   0.0 [expr {$bias_y + 22.0}]  0.75 \
+        INP   $core_x $core_pin(INP) 0.0 \
+        INN   [expr {$right - 1.5}] $core_pin(INN) $width \
+        OUT   [expr {$right - 1.5}] $core_pin(OUT) $width] {
+        edge_port $name $y $x1 $x2 [incr index]
+    }
+    foreach {name y} [list VSS [expr {$bias_y + 0.5}] VDD [expr {$bias_y + 29.5}]] {
+        area 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}]
+        label $name c m1
+        port make [incr index]
+    }
+    port VDD use power
+    port VSS use ground
+    save amidra
+}
+
+# ============================================================================
+# Build
+# ============================================================================
+
+draw_top
+foreach cell {amidra_bias amidra_core amidra} {
+    load $cell
+    gds write $cell
+}
+quit -noprompt

@@ -95,7 +95,14 @@ because none is drawn yet.
 
 The sampling switch of the testbench holds at most 500 Ohm over 0.75 to
 1.05 V. `make ron` printed a worst case of 197 Ohm (ss at 1.45 V and 70 C)
-over the four corners and the crossings, on the schematic.
+over the four corners and the crossings, on the schematic. That sweep, like
+every bench that closes the switch from t = 0 or runs AC, drives the NMOS
+gate from a behavioural V(IN) + VDD. The function testbench, which has hold
+and sample phases, drives it from a transistor bootstrap
+(bench/sar_bootstrap.spice, 2 pF) and prints boot_min_v, the smallest gate
+to input voltage while sampling: 1.72 V at tt (1.8 V) and 1.56 V at ss_cold
+(1.6 V), from `signoff sim signoff/amidra.toml function --corner tt` and
+`--corner ss_cold` on the schematic.
 
 `make crossings` runs the block testbenches (bias, rload, fvf, headroom, loop,
 step and function) at four crossings outside CI: ss at -40 C and 1.98 V, ff at
@@ -122,13 +129,17 @@ make test
 ```
 
 `make sim` runs the step testbench through `signoff sim` (defaults tt, 27 C,
-1.8 V, fast). CORNER takes a corner name or a process (ss maps to ss_cold and
-ff to ff_hot, whose resistor and capacitor corners they carry), and RNG takes
-fast or lp. `make test` checks that the generated function testbench is up to
-date, runs the measurement tests, runs `signoff run signoff/amidra.toml` whole
-and prints signoff/pending. `make ron` runs the switch on-resistance sweep and
-`make crossings` the crossings. `make layout`, `make lvs`, `make pex` and
-`make model` stop with a message until those parts exist.
+1.8 V, fast) and prints the step testbench's own figures for that point:
+settling time, peak load current and current efficiency of each edge and of
+the worse edge (settle_ns, ipk_ua, ce). It leaves out signoff's verdicts on
+the rows of that bench, which are judged at their own ranges, and fails when a
+figure is missing. CORNER takes a corner name or a process (ss maps to ss_cold
+and ff to ff_hot, whose resistor and capacitor corners they carry), and RNG
+takes fast or lp. `make test` checks that the generated function testbench is
+up to date, runs the measurement tests, runs `signoff run signoff/amidra.toml`
+whole and prints signoff/pending. `make ron` runs the switch on-resistance
+sweep and `make crossings` the crossings. `make layout`, `make lvs`,
+`make pex` and `make model` stop with a message until those parts exist.
 
 ## 4. Tools
 
@@ -152,7 +163,7 @@ The repository is organised as follows.
 | Path                     | Contents                                                   |
 |--------------------------|------------------------------------------------------------|
 | spice/                   | hand-written SPICE, one block a file, amidra.spice on top  |
-| bench/                   | ngspice testbenches, the SAR sampler and shared fixtures   |
+| bench/                   | ngspice testbenches, SAR sampler and bootstrap, fixtures   |
 | bench/measure/           | measurement includes shared by testbenches and tests       |
 | scripts/                 | the function deck generator, the sweeps, crossings.toml    |
 | tests/                   | measurement tests: measure.toml, cases/, garbled.tcl       |
@@ -169,12 +180,18 @@ be edited by hand.
 ## 6. Measurement tests
 
 The testbenches take their measurements from shared include files in
-bench/measure/ (settling and current efficiency, loop margin, the Tian loop
-gain and the acquisition error). tests/measure.toml runs them on synthetic
-decks in tests/cases/ whose answers are known in closed form: exponential
-edges of 10 and 20 ns in both orders, a two-pole loop, a loop broken between a
-loaded driver and a loaded gate, and two acquisitions with set errors in both
-orders. tests/garbled.tcl feeds the same decks a missing edge, a loop without
-crossover and an acquisition past the end of the run, and requires that no
-figure is printed. The headroom, load resistance and ripple figures are plain
-node differences and ngspice measures and have no test of their own.
+bench/measure/ (settling, peak load current and current efficiency, loop
+margin, the Tian loop gain, the acquisition error and the smallest value over
+repeated windows). Current efficiency is the peak load current of each edge
+over the current that the VDD pin delivers at the instant of that peak.
+tests/measure.toml runs them on synthetic decks in tests/cases/ whose answers
+are known in closed form: exponential edges of 10 and 20 ns with load current
+peaks of 1 and 0.5 mA in both orders, where the VSS pin carries another
+current than VDD on the falling edge, a two-pole loop, a loop broken between a
+loaded driver and a loaded gate, two acquisitions with set errors in both
+orders, and two windows with set dips in both orders. tests/garbled.tcl feeds
+the same decks a missing edge, a missing load current or VDD current on the
+falling edge, a loop without crossover, and an acquisition or a window past
+the end of the run, and requires that no figure is printed. The headroom, load
+resistance and ripple figures are plain node differences and ngspice measures
+and have no test of their own.
