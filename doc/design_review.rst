@@ -191,8 +191,9 @@ buffer would still pass, and both are rated serious for that reason.
      - serious
      - The top cell amidra is also drawn and checked by DRC and LVS, and rows
        that need extraction run on its extracted netlist.
-     - Open. The layout is not built yet, the rule is stated in the layout
-       description and the case is on the pending list.
+     - The DRC and LVS of amidra in signoff/amidra_drawn.toml, and the
+       planted fault crossed_fvf_joins, which crosses the joins in the top
+       cell and is caught by that LVS.
    * - S2
      - err_lsb compares each 300 ns acquisition only with a 3 us acquisition
        of the same level and never with INP. An output stuck near VSS after
@@ -202,3 +203,127 @@ buffer would still pass, and both are rated serious for that reason.
      - The function testbench also reports the worst distance between each
        3 us acquisition and its INP level, limited to 10 mV at every corner.
      - Own row function_follow.
+
+4. Review of the first cut
+==========================
+
+The first cut, with every block in transistors, was read as a design review
+with waveforms of the fast step, a .noise run and a small-step run added by
+hand. These findings came from that reading and were repaired before
+anything was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - In the fast step at tt, M7c's V_SG at 95 uA lifts P7 to within 22 mV
+       of VDD, so M7 is in triode and the load sees 64.5 uA. M10c ends the
+       falling edge near 88 uA in the same way.
+     - serious
+     - M7c and M8c are 68/0.3, M9c and M10c 48/0.25 and M9, M10 16/1, sized
+       for the peak at unchanged bias lines. C_out was chosen against pm_open
+       and grew rather than shrank (see "Output cascodes ended the class AB
+       boost"). The FVF source keeps its headroom at the peak through a wider
+       M5 (see "FVF source out of headroom during the step").
+     - Own rows boost_fast and source_headroom_fast at every corner, the
+       stretch row ce_fast, settle_fast, and the three recorded attempts at
+       ce_fast in "Current efficiency of the fast step".
+   * - R9
+     - The step testbench divided the falling edge's peak load current by the
+       VSS pin current, which also carries the NMOS mirror's copy, so ce
+       could not pass 0.5.
+     - serious
+     - Both edges divide by the VDD pin current at the instant of the peak,
+       and the testbench prints ipk_ua, the worse edge's peak load current.
+     - The known-answer cases of tests/measure.toml, in which the VSS pin
+       carries another current than VDD on the falling edge, in both orders,
+       and the garbled cases of tests/garbled.tcl.
+   * - R10
+     - The quiescent output current rests on drain-induced barrier lowering
+       in M7, so it moves with the cascode sizes, and the fast-range supply
+       current was 87 to 119 uA over the corners.
+     - minor
+     - After R8 the spread was measured. The mismatch spread was inflated by
+       the m= groups of amidra_bias, which shared one draw, and they now carry
+       mult= (see "Supply current spread of the mismatch run").
+     - iq_fast and iq_lp at tt, iq_fast_mismatch (30 samples, CI),
+       iq_lp_mismatch (``make mismatch``), and the corner figures in the
+       README.
+   * - R11
+     - ``make sim RNG=fast`` printed the verdicts of every row of the step
+       testbench at the range asked, the low-power row included.
+     - minor
+     - ``make sim`` prints the step testbench's own figures for the point
+       asked (settle_ns, ipk_ua, ce) and fails when one is missing.
+     - The getting-started example of the README, run as written.
+   * - R12
+     - The behavioural bootstrap of the sampling switch drew no charge from
+       the input, so no acquisition carried the charge of the SAR's bootstrap
+       capacitor.
+     - minor
+     - The function testbench drives the sampling NMOS gate from a
+       transistor bootstrap (bench/sar_bootstrap.spice, 2 pF) and prints
+       boot_min_v, the smallest gate-to-input voltage while sampling.
+     - function_tt, function and function_follow at every corner.
+
+5. Review of the revised plan
+=============================
+
+The plan as revised after the first cut was read once more before the
+repairs and the layout, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - A transistor bootstrap has no defined gate level at DC and never
+       charges in testbenches that close the switch from t = 0 or run AC.
+     - serious
+     - Only the function testbench, which has hold phases, uses the
+       transistor bootstrap. Every other testbench keeps the behavioural
+       gate level with a defined DC value and says so in a comment.
+     - Every row of the step, loop, idle, offset, headroom, rload and fvf
+       testbenches.
+   * - R14
+     - A one-pole model settles 22 to 34 % slower than the transistors at the
+       phase margins seen here.
+     - serious
+     - The model will carry a non-dominant pole set from the loop run.
+     - Open. The model is not built yet and stands on the pending list.
+   * - R15
+     - With the top cell listed, the function testbench stands in for every
+       listed cell, but it holds only amidra, so the leaves would have no
+       testbench.
+     - serious
+     - amidra_bias and amidra_core have [[cell]] entries that name the fvf
+       testbench, which joins both leaves as the top cell does.
+     - The sign-off run itself (``make test``).
+   * - R16
+     - A fault planted in spice/ alone no longer reaches the simulated
+       extraction, and the load rows run on a schematic copy of amidra_load.
+     - serious
+     - Each fault patches spice/ and layout/amidra.tcl together and is
+       rebuilt by ``make layout``. The load rows stay schematic figures, and
+       the README says so.
+     - The faults check of both configurations, and the README's results.
+   * - R17
+     - On the extraction the plan's transients and mismatch samples would not
+       fit the CI budget.
+     - minor
+     - One extracted fast step was timed first (about 15 s), the low-power
+       step's half period is 4 us with a time step that grows to 4 ns away
+       from the edges, the idle transient is 6 us, and the low-power and
+       corner mismatch runs are in ``make mismatch``.
+     - The time of the clean-clone CI run in the README.

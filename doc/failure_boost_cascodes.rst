@@ -69,4 +69,7 @@ With the new sizes the worse edge delivers 166 to 219 uA into the load over
 the corners (row boost_fast), settle_fast is 39 to 73 ns, and pm_open is at
 least 49.6 deg, from ``make test`` on the schematic. The wider boost also
 pulls the FVF drain node Y up further on the falling edge, which is covered
-in "FVF source out of headroom during the step".
+in "FVF source out of headroom during the step". These figures are from the
+schematic with estimated wire loads. The extracted layout needed a second
+plate of C_out and a matched FVF source, after which boost_fast is 156.6 to
+203.1 uA (see "Own rows missed on the first extraction").

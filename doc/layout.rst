@@ -1,46 +1,117 @@
 .. ============================================================================
-.. layout.rst -- AMIDRA layout plan and its checks
+.. layout.rst -- AMIDRA layout and its checks
 .. ============================================================================
 
-AMIDRA layout plan
-==================
+AMIDRA layout
+=============
 
-The layout is not drawn yet. This page holds the rules that it must follow,
-so that the layout work starts from them.
+The whole buffer is drawn by one Magic script, layout/amidra.tcl, from the
+device generators of the PDK (``make layout``, which runs
+``magic -dnull -noconsole -T sky130A layout/amidra.tcl``). Every device is a
+generated cell, and the script places and wires them with plain boxes and
+vias. The cells, their .mag files and GDS are written to build/layout and are
+never committed. doc/amidra_layout.png shows the top cell, drawn by
+scripts/layout_png.py through KLayout.
 
 1. Cells
 --------
 
-layout/amidra.tcl draws every cell in Magic from the PDK's device generators,
-run by ``magic -dnull -noconsole -T sky130A layout/amidra.tcl``. The cells
-are listed below.
+The three cells below are drawn cells of the sign-off, each with its own DRC
+and LVS. Areas are the sign-off's figures (``make test``, run
+signoff/amidra_drawn.toml).
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Size (um)
+     - Area (um2)
      - Contents
    * - amidra_bias
-     - reference mirror, range segments and switches, cascode lines, RNG
-       inverters
+     - 57.5 x 30.0
+     - 1725
+     - reference mirror, range segments and switches, source and cascode
+       lines, RNG inverters
    * - amidra_core
-     - M1, M2, both FVFs, the LCMFB load, the output stage, C_out
+     - 68.0 x 133.2
+     - 9098
+     - input section (quad and both FVFs), load section, output section,
+       both plates of C_out, supply straps
    * - amidra
-     - the two leaves, the FVF joins, bias and range lines, supplies and pins
+     - 141.5 x 133.2
+     - 18888
+     - both leaves, the channel of bias and range lines, the FVF joins,
+       supplies and pins
 
-M1, M2, M3a and M3b form one common-centroid array with dummies. R_a and R_b
-are interleaved in common centroid with their segment switches at the ends.
-C_out and the FVF compensation capacitors sit over the core on met3 and capm.
-A, B and the path from OUT to INN are kept short and symmetric.
+The whole buffer takes 18888 um2 against a target of 150 x 150 um
+(22500 um2).
 
-2. Checks
+2. Floor plan and matching
+--------------------------
+
+amidra_core stacks three sections, each drawn as a subcell with its VSS rail
+at the bottom and VDD rail at the top: the input section at the bottom, the
+load above it and the output stage on top. The rails of every section run
+the full width of the core and reach a VSS strap on the left and a VDD strap
+on the right, both in met3. A and B leave the input section on met2, jog
+outwards symmetrically and rise straight through the load to the output
+stage.
+
+The matched groups are drawn as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Arrangement
+   * - M1, M2, M3a, M3b
+     - one common-centroid array of two rows (M1 M3b M3a M2 over M2 M3a M3b
+       M1), four 6 um fingers a device, dummy fingers at both ends of each
+       cell, one tap ring around the array
+   * - FVF a and FVF b
+     - mirror images on either side of the quad, each with its 22 x 22 um
+       compensation capacitor above it
+   * - R_a and R_b
+     - one row of poly columns, A and B segments interleaved with a common
+       centroid, the fast segments in the middle, a shorted dummy column at
+       each end and the range switches at the two ends of the row
+   * - M6a, M6b
+     - one interdigitated ten-finger device (A B B A) with dummies
+   * - M7, M8 and M7c, M8c
+     - side by side, the cascodes as mirror images, dummies at the ends
+   * - M9, M10 and M9c, M10c
+     - interdigitated (N10 N9 N9 N10), M9c between the halves of M10c
+   * - bias mirror units
+     - 80 units of W = 2, L = 2 in four rows, reference units spread through
+       the array, dummies at the row ends
+   * - bias source units
+     - two stacks of 8 um pfet fingers in one n-well, dummies at both ends
+
+C_out is a 54 x 54 um plate over the output stage and a 26 x 26 um plate over
+the load, whose section has no met3 or met4 of its own. The top plates are
+joined on met4.
+
+3. Top cell
+-----------
+
+amidra_bias sits left of the core. Its right edge carries VBP, VBN, VBPC,
+VBNC, FAST and FAST_B on met2, which cross a 12 um channel on met3 tracks to
+the left edge of the core. Two more tracks drop the bias block's rails to the
+load's rails in the core. Each FVF loop is closed in the top cell by a met3
+track from GD_A to G_A on the left of the core and from GD_B to G_B on the
+right. IBIAS and RNG are pinned on the left edge, INP on the left edge and
+INN and OUT on the right edge, all on met2, and VDD and VSS on the bias
+block's rails.
+
+4. Checks
 ---------
 
-Every cell above, the top cell amidra included, is a drawn cell of
-signoff/amidra_drawn.toml (kind analog) with zero DRC errors and a netgen LVS
-match of its own. The top cell must not be left to the hand-written
-spice/amidra.spice, because a crossed join (GD_A to G_B) or a missing bias or
-range line in its routing would leave both leaves clean and every row
-passing. The rows that need an extracted layout (settling and phase margin)
-run on the extracted netlist of the top cell. The top cell's estimated wire
-loads in spice/amidra.spice are then replaced by its extraction.
+signoff/amidra_drawn.toml (kind analog) runs DRC in Magic and KLayout, LVS
+in netgen and the extraction of every cell, and holds the top cell alone to
+the fast-range gain (gain_fast_drawn). ``make lvs`` and ``make pex`` run
+``signoff extract`` on the three cells and leave their extracted netlists in
+build/extracted. signoff/amidra.toml simulates every row on the extraction of
+the top cell, and the fvf testbench on the extractions of the two leaves,
+with the top cell's routing capacitance added in the testbench. The planted
+layout fault tests/faults/crossed_fvf_joins.patch crosses the FVF joins of
+the top cell and must fail the LVS of amidra.

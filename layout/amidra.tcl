@@ -38,31 +38,28 @@ proc vwire {layer x y1 y2 {width 0.26}} {
     rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
 }
 
+# Half sizes (x, y) of the lower metal pad, the upper metal pad and the cut.
 # Metals are painted before the cut, because paint order decides which type
 # survives where a contact and its own metal overlap.
-proc via1 {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    rect m1   [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2   [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+array set via_rule {
+    via1 {m1 0.13 0.16 m2 0.13 0.16 0.13}
+    via2 {m2 0.14 0.19 m3 0.17 0.17 0.14}
+    via3 {m3 0.16 0.19 m4 0.17 0.17 0.16}
 }
 
-proc via2 {x y} {
+proc via {cut x y} {
+    global via_rule
+    lassign $via_rule($cut) lower lower_x lower_y upper upper_x upper_y half
     set x [grid $x]
     set y [grid $y]
-    rect m2   [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect m3   [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect $lower [expr {$x - $lower_x}] [expr {$y - $lower_y}] [expr {$x + $lower_x}] [expr {$y + $lower_y}]
+    rect $upper [expr {$x - $upper_x}] [expr {$y - $upper_y}] [expr {$x + $upper_x}] [expr {$y + $upper_y}]
+    rect $cut   [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc via3 {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    rect m3   [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
-    rect m4   [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
+proc via1 {x y} { via via1 $x $y }
+proc via2 {x y} { via via2 $x $y }
+proc via3 {x y} { via via3 $x $y }
 
 # ----------------------------------------------------------------------------
 # Device cells from the PDK generators

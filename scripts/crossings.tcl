@@ -29,7 +29,8 @@ foreach corner $corners {
                 puts $summary "$corner $bench: $line"
                 incr rows
                 set row [string trimright [lindex $line 1] ,]
-                if {![string match "*, met on*" $line] && $row ni $stretch} {
+                # "met on the schematic" before the layout, "met:" on it
+                if {![regexp {^row \S+, met[ :]} $line] && $row ni $stretch} {
                     incr problems
                 }
             }

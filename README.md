@@ -49,77 +49,138 @@ The top cell has the following ports.
 
 ## 2. Results
 
-The table below gives the worst figure of each row at each corner. Every
-figure is from the schematic (transistors with junction areas and estimated
-wire loads, no layout yet), from the run of `signoff run signoff/amidra.toml`
-that `make test` makes in `.ci/run`. The corners are tt (1.8 V, 27 C),
-ss_cold (1.6 V, -40 C, resistors and capacitors high), ss_hot (1.6 V, 85 C,
-high) and ff_hot (1.98 V, 85 C, low). Rows below the line are the project's
-own, and the two stretch rows gate nothing.
+The table below gives the worst figure of each row at each corner on the
+extracted layout, from the run of `signoff run signoff/amidra.toml` that
+`make test` made on this tree (2026-12-25, 4 min 5 s on 8 cores), and beside it the worst figure over the corners on the schematic of
+the same sizes, from `signoff sim signoff/amidra.toml step loop fvf idle
+offset function headroom rload --schematic`. That schematic carries junction
+areas but no wire loads, because the extraction replaced them. The corners
+are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high),
+ss_hot (1.6 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The rows from
+headroom_fast down are the project's own, and the two stretch rows (ce_fast,
+settle_fast_1v45) gate nothing.
 
-| Row              | Limit         | Unit | tt        | ss_cold   | ss_hot    | ff_hot    |
-|------------------|---------------|------|----------:|----------:|----------:|----------:|
-| settle_fast      | at most 300   | ns   | 85.5      | 121.8     | 97.9      | 82.1      |
-| settle_lp        | at most 2500  | ns   | 382.2     | 483.3     | 420.1     | 347.4     |
-| iq_fast          | at most 130   | uA   | 107.0     |           |           |           |
-| iq_lp            | at most 16    | uA   | 13.73     |           |           |           |
-| pm_fast          | at least 55   | deg  | 69.4      | 72.6      | 69.2      | 70.4      |
-| pm_lp            | at least 55   | deg  | 66.1      | 69.9      | 63.8      | 65.2      |
-| gain_fast        | at least 46   | dB   | 78.0      | 80.0      | 75.4      | 74.1      |
-| gain_lp          | at least 46   | dB   | 80.9      | 82.3      | 79.9      | 77.7      |
-| fvf_pm           | at least 45   | deg  | 73.6      | 77.5      | 74.1      | 73.0      |
-| offset_fast      | at most 4     | mV   | 2.55      |           |           |           |
-| offset_lp        | at most 4     | mV   | 2.44      |           |           |           |
-| function_tt      | at most 1     | LSB  | 0.0003    |           |           |           |
-| function         | at most 1     | LSB  | 0.0003    | 0         | 0         | 0         |
-| model_settle     | at most 15    | %    | pending   | pending   | pending   | pending   |
-| ce_fast          | at least 0.8  |      | 0.20      |           |           |           |
-| settle_fast_1v45 | at most 300   | ns   | 165.5     | 233.2     | 233.2     | 155.0     |
-| headroom_fast    | at least 50   | mV   | 102.8     | 57.9      | 108.1     | 119.6     |
-| headroom_lp      | at least 50   | mV   | 94.1      | 84.8      | 129.9     | 94.3      |
-| rac_fast         | 10 to 20      | kOhm | 13.4      | 14.5      | 16.0      | 12.0      |
-| rac_lp           | 75 to 135     | kOhm | 93.8      | 102.2     | 108.6     | 84.0      |
-| switch_share     | at most 5     | %    | 1.77      | 0.53      | 4.35      | 1.17      |
-| pm_open          | at least 45   | deg  | 49.5      | 54.1      | 48.4      | 48.5      |
-| function_follow  | at most 10    | mV   | 0.042     | 0.029     | 0.048     | 0.073     |
-| lp_ripple        | at most 0.293 | mV   | 0.001     | 0         | 0         | 0         |
+| Row                  | Limit         | Unit | tt      | ss_cold | ss_hot  | ff_hot  | schematic |
+|----------------------|---------------|------|--------:|--------:|--------:|--------:|----------:|
+| settle_fast          | at most 300   | ns   |    45.5 |    92.9 |    60.1 |    45.6 |      80.3 |
+| settle_lp            | at most 2500  | ns   |   365.9 |   541.7 |   583.2 |   424.4 |     490.8 |
+| iq_fast              | at most 130   | uA   |   104.4 |         |         |         |     109.8 |
+| iq_lp                | at most 16    | uA   |    13.4 |         |         |         |      14.0 |
+| pm_fast              | at least 55   | deg  |    69.0 |    71.7 |    68.1 |    69.5 |      69.9 |
+| pm_lp                | at least 55   | deg  |    64.8 |    69.8 |    63.1 |    63.3 |      66.6 |
+| gain_fast            | at least 46   | dB   |    73.4 |    74.5 |    70.1 |    70.9 |      69.1 |
+| gain_lp              | at least 46   | dB   |    73.2 |    73.8 |    72.0 |    71.5 |      69.7 |
+| fvf_pm               | at least 45   | deg  |    74.5 |    76.1 |    74.8 |    74.4 |      74.6 |
+| offset_fast          | at most 4     | mV   |    2.19 |         |         |         |      2.42 |
+| offset_lp            | at most 4     | mV   |    2.10 |         |         |         |      2.33 |
+| function_tt          | at most 1     | LSB  | 0.00068 |         |         |         |   0.00034 |
+| function             | at most 1     | LSB  | 0.00068 |   0.002 | 0.00034 | 0.00034 |    0.0014 |
+| model_settle         | at most 15    | %    | pending | pending | pending | pending |   pending |
+| ce_fast              | at least 0.8  |      |   0.385 |         |         |         |     0.393 |
+| settle_fast_1v45     | at most 300   | ns   |   138.4 |   176.3 |   176.3 |   137.0 |     162.2 |
+| headroom_fast        | at least 50   | mV   |   110.5 |    61.1 |    57.3 |   153.8 |      62.0 |
+| headroom_lp          | at least 50   | mV   |   138.4 |   114.6 |    73.1 |   114.7 |      93.5 |
+| rac_fast             | 10 to 20      | kOhm |    13.5 |    14.5 |    16.0 |    12.0 |      16.0 |
+| rac_lp               | 75 to 135     | kOhm |    93.8 |   102.2 |   108.6 |    84.0 |     108.6 |
+| switch_share         | at most 5     | %    |    2.04 |   0.619 |    4.45 |    1.17 |      4.34 |
+| pm_open              | at least 45   | deg  |    52.6 |    58.6 |    51.4 |    51.4 |      55.6 |
+| function_follow      | at most 10    | mV   |   0.082 |   0.063 |   0.085 |   0.121 |     0.141 |
+| lp_ripple            | at most 0.293 | mV   |   0.001 |       0 |   0.001 |       0 |     0.001 |
+| boost_fast           | at least 150  | uA   |   203.1 |   156.6 |   169.9 |   199.5 |     154.6 |
+| source_headroom_fast | at least 50   | mV   |   381.4 |    54.9 |   215.0 |   695.1 |      76.6 |
+| settle_fast_mismatch | at most 300   | ns   |    63.8 |         |         |         |      57.2 |
+| pm_fast_mismatch     | at least 55   | deg  |    66.2 |         |         |         |      67.4 |
+| pm_lp_mismatch       | at least 55   | deg  |    59.7 |         |         |         |      64.6 |
+| iq_fast_mismatch     | at most 130   | uA   |   111.4 |         |         |         |     119.4 |
 
-The offset rows are the sigma of 30 fixed-seed mismatch samples at tt. The
-quiescent current rows and function_tt are held at tt only, as the
+The offset rows are the sigma of 30 fixed-seed mismatch samples at tt, and the
+four rows ending in _mismatch hold every one of 30 samples at tt to the limit.
+The quiescent current rows and function_tt are held at tt only, as the
 specification states them. settle_fast_1v45 runs at 1.45 V and 0 and 70 C, so
 its ss_cold and ss_hot columns are the same process at the same conditions.
-For rac_fast the largest value of each corner is given, and for rac_lp the
-only one. ce_fast misses and stands in signoff/pending with its reason.
-model_settle has no model yet. No row has been run on an extracted layout,
-because none is drawn yet.
+rac_fast, rac_lp and switch_share are schematic figures in both columns,
+because the rload testbench drives a copy of amidra_load that is not drawn on
+its own. The drawn low-power segments read about 6 % higher than the one-piece
+schematic resistor (a hand ngspice run at tt, 85.3 against 80.6 kOhm for
+R_lp), which the extracted loop and step rows include. For rac_fast and rac_lp
+the largest value of each corner is given. ce_fast misses and stands in
+signoff/pending with its three recorded attempts. model_settle has no model
+yet.
+
+The supply current is held at tt only, and its spread is given here for the
+datasheet. `signoff sim signoff/amidra.toml idle --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0` on the extraction gave 86.6 to 115.6 uA
+in the fast range and 10.9 to 15.4 uA in the low-power range over the four
+corners (ss_cold lowest, ff_hot highest), and the 30 mismatch samples of
+iq_fast_mismatch ran from 99.0 to 111.4 uA at tt. `make mismatch`
+(2026-12-25, on the extraction) gave these figures outside CI.
+
+| Row                | Figure                                   | Limit        |
+|--------------------|------------------------------------------|--------------|
+| settle_lp_mismatch | 346.1 to 496.1 ns over 30 samples, tt    | at most 2500 |
+| iq_lp_mismatch     | 12.32 to 15.08 uA over 30 samples, tt    | at most 16   |
+| offset_fast        | sigma 2.33 mV at ss_cold, 2.14 at ff_hot | at most 4    |
+| offset_lp          | sigma 2.24 mV at ss_cold, 2.08 at ff_hot | at most 4    |
 
 The sampling switch of the testbench holds at most 500 Ohm over 0.75 to
 1.05 V. `make ron` printed a worst case of 197 Ohm (ss at 1.45 V and 70 C)
-over the four corners and the crossings, on the schematic. That sweep, like
-every bench that closes the switch from t = 0 or runs AC, drives the NMOS
-gate from a behavioural V(IN) + VDD. The function testbench, which has hold
-and sample phases, drives it from a transistor bootstrap
-(bench/sar_bootstrap.spice, 2 pF) and prints boot_min_v, the smallest gate
-to input voltage while sampling: 1.72 V at tt (1.8 V) and 1.56 V at ss_cold
-(1.6 V), from `signoff sim signoff/amidra.toml function --corner tt` and
-`--corner ss_cold` on the schematic.
+over the four corners and the crossings, with the behavioural gate level that
+every testbench closing the switch from t = 0 or running AC uses. The function
+testbench, which has hold and sample phases, drives the NMOS gate from a
+transistor bootstrap (bench/sar_bootstrap.spice, 2 pF) and prints boot_min_v,
+the smallest gate-to-input voltage while sampling. On the extraction in the
+run above it was 1.72 V at tt, 1.56 V at ss_cold, 1.54 V at ss_hot and
+1.88 V at ff_hot.
 
 `make crossings` runs the block testbenches (bias, rload, fvf, headroom, loop,
 step and function) at four crossings outside CI: ss at -40 C and 1.98 V, ff at
 85 C and 1.6 V, and slow transistors with low passives (ss, -40 C, 1.6 V) and
-fast transistors with high passives (ff, 85 C, 1.98 V). In its last run every
-row was met on the schematic except the stretch row ce_fast (0.20 at most).
-The tightest figures were pm_open at 45.6 deg (ss, -40 C, 1.98 V),
-headroom_fast at 51.9 mV (same crossing) and rac_lp at 76.5 kOhm (slow
-transistors with low passives).
+fast transistors with high passives (ff, 85 C, 1.98 V). Its last run, on the
+extraction, met every row except two own rows and the stretch row ce_fast
+(0.37 to 0.40). headroom_fast gave 30.0 mV against 50 at ff, 85 C, 1.6 V with
+OUT at 1.05 V, where M7c is left 130 mV, and source_headroom_fast gave
+44.4 mV against 50 with slow transistors and low passives. Both stand in
+signoff/pending (see "Headroom misses at the crossings" in doc/). The tightest
+met figures were headroom_lp at 50.5 mV (ff, 85 C, 1.6 V), pm_lp_mismatch at
+55.6 deg (ss, -40 C, 1.98 V), boost_fast at 151.4 uA (slow transistors, low
+passives) and pm_open at 48.2 deg (fast transistors, high passives). The miss
+count that run printed was wrong, because scripts/crossings.tcl matched only
+the schematic's wording of a met row; it has been mended since.
 
-## 3. Getting started
+## 3. Layout
+
+The whole buffer is drawn in Magic by layout/amidra.tcl from the PDK's device
+generators, as described in doc/layout.rst. Every drawn cell is clean in
+Magic's and KLayout's DRC and matches its schematic in netgen's LVS
+(signoff/amidra_drawn.toml). The areas below are the sign-off's figures from
+the same `make test`.
+
+| Cell        | Size (um)     | Area (um2) |
+|-------------|---------------|-----------:|
+| amidra_bias | 57.5 x 30.0   | 1725       |
+| amidra_core | 68.0 x 133.2  | 9098       |
+| amidra      | 141.5 x 133.2 | 18888      |
+
+The whole buffer takes 18888 um2, inside the 150 x 150 um (22500 um2) target.
+doc/amidra_layout.png shows the top cell (scripts/layout_png.py).
+
+![AMIDRA layout](doc/amidra_layout.png)
+
+## 4. Getting started
 
 The typical step response in the fast range runs with
 
 ```
 make sim
 make sim CORNER=ss TEMP=-40 VDD=1.6 RNG=fast
+```
+
+the layout, its checks and its extraction with
+
+```
+make layout
+make lvs
+make pex
 ```
 
 and the whole sign-off, as CI runs it, with
@@ -135,13 +196,21 @@ the worse edge (settle_ns, ipk_ua, ce). It leaves out signoff's verdicts on
 the rows of that bench, which are judged at their own ranges, and fails when a
 figure is missing. CORNER takes a corner name or a process (ss maps to ss_cold
 and ff to ff_hot, whose resistor and capacitor corners they carry), and RNG
-takes fast or lp. `make test` checks that the generated function testbench is
-up to date, runs the measurement tests, runs `signoff run signoff/amidra.toml`
-whole and prints signoff/pending. `make ron` runs the switch on-resistance
-sweep and `make crossings` the crossings. `make layout`, `make lvs`,
-`make pex` and `make model` stop with a message until those parts exist.
+takes fast or lp. It simulates the extraction of the drawn buffer, so it needs
+`make layout` first.
 
-## 4. Tools
+`make layout` writes the cells and their GDS to build/layout. `make lvs` and
+`make pex` both run `signoff extract`, which runs Magic's extraction and
+netgen's LVS of each drawn cell and writes the extracted netlists (C only) to
+build/extracted. `make test` checks that the generated function testbench is
+up to date, runs the measurement tests, draws the layout, runs
+`signoff run signoff/amidra_drawn.toml` and `signoff run signoff/amidra.toml`
+whole and prints signoff/pending. `make mismatch` runs the mismatch samples
+that CI leaves out, `make ron` the switch on-resistance sweep and
+`make crossings` the crossings. `make model` stops with a message until the
+model exists.
+
+## 5. Tools
 
 The project needs the following tools on PATH.
 
@@ -149,35 +218,45 @@ The project needs the following tools on PATH.
 |---------|----------------------------------------------------------------|
 | signoff | the project's sign-off; only SIGNOFF PASS on its last line is signed off, and SIGNOFF OPEN means that every failure stands in signoff/pending |
 | ngspice | every simulation (version 45, run by signoff)                 |
+| magic   | the layout script, and the extraction run by signoff (8.3)    |
+| netgen  | LVS, run by signoff                                            |
+| klayout | DRC run by signoff, and the layout picture through $PYTHON_EXE |
 | sky130A | the PDK under PDK_ROOT, device models from libs.tech/combined   |
 | tclsh   | the deck generator, the sweeps and the garbled-input test (Tcl 8.6) |
 | make    | the targets above                                              |
 
 `.ci/run` installs make and Tcl from the Debian packages and expects signoff,
-ngspice and the PDK where the machine provides them.
+ngspice, Magic, netgen, KLayout and the PDK where the machine provides them.
 
-## 5. Repository layout
+## 6. Repository layout
 
 The repository is organised as follows.
 
 | Path                     | Contents                                                   |
 |--------------------------|------------------------------------------------------------|
 | spice/                   | hand-written SPICE, one block a file, amidra.spice on top  |
+| layout/amidra.tcl        | the Magic script that draws the whole buffer               |
 | bench/                   | ngspice testbenches, SAR sampler and bootstrap, fixtures   |
 | bench/measure/           | measurement includes shared by testbenches and tests       |
-| scripts/                 | the function deck generator, the sweeps, crossings.toml    |
+| scripts/                 | deck generator, sweeps, crossings.toml, mismatch.toml, layout picture |
 | tests/                   | measurement tests: measure.toml, cases/, garbled.tcl       |
-| signoff/amidra.toml      | sign-off configuration with the project's own rows         |
+| tests/faults/            | planted faults, applied by signoff to a copy               |
+| signoff/amidra.toml      | sign-off of every row on the extraction, own rows, faults  |
+| signoff/amidra_drawn.toml | DRC, LVS and one row of the drawn cells, layout fault     |
 | signoff/amidra.limits.toml | locked copy of the specification's limits              |
 | signoff/pending          | every open row and part, with its reason                   |
-| doc/                     | design review, layout plan and design failure notes        |
+| doc/                     | design review, layout, design failure notes, layout picture |
 | bench/bias.spice         | bias block alone, run by `signoff sim ... bias` and crossings |
 | .ci/run                  | CI entry point                                             |
 
 bench/function.spice is generated by scripts/function_deck.tcl and must not
-be edited by hand.
+be edited by hand. The planted faults are tests/faults/crossed_fvf_joins.patch,
+which crosses the FVF joins of the top cell and is caught by the LVS of
+amidra, and tests/faults/swapped_range_lines.patch, which exchanges FAST and
+FAST_B between the bias block and the core in the netlist and the layout
+together and is caught by pm_fast.
 
-## 6. Measurement tests
+## 7. Measurement tests
 
 The testbenches take their measurements from shared include files in
 bench/measure/ (settling, peak load current and current efficiency, loop
