@@ -61,6 +61,14 @@ proc via1 {x y} { via via1 $x $y }
 proc via2 {x y} { via via2 $x $y }
 proc via3 {x y} { via via3 $x $y }
 
+# labelled port on a rect of one metal
+proc pin_rect {name layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
+    area $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
 # ----------------------------------------------------------------------------
 # Device cells from the PDK generators
 # ----------------------------------------------------------------------------
@@ -183,13 +191,6 @@ proc bias_mid {instance} {
     global placed
     lassign $placed($instance) x1 y1 x2 y2
     expr {($y1 + $y2) / 2.0}
-}
-
-proc bias_port {net x1 y1 x2 y2 layer index} {
-    rect $layer $x1 $y1 $x2 $y2
-    area $x1 $y1 $x2 $y2
-    label $net c $layer
-    port make $index
 }
 
 proc draw_bias {} {
@@ -582,13 +583,13 @@ proc draw_bias {} {
     rect m1 0 [expr {$height - 1.0}] $width $height
 
     set index 1
-    bias_port VDD 0 [expr {$height - 1.0}] 1.0 $height m1 $index
-    bias_port VSS 0 0 1.0 1.0 m1 [incr index]
-    bias_port IBIAS 0 6.3 0.75 6.6 m2 [incr index]
-    bias_port RNG 0 [expr {$rng_y - 0.15}] 0.75 [expr {$rng_y + 0.15}] m2 [incr index]
+    pin_rect VDD m1 0 [expr {$height - 1.0}] 1.0 $height $index
+    pin_rect VSS m1 0 0 1.0 1.0 [incr index]
+    pin_rect IBIAS m2 0 6.3 0.75 6.6 [incr index]
+    pin_rect RNG m2 0 [expr {$rng_y - 0.15}] 0.75 [expr {$rng_y + 0.15}] [incr index]
     foreach net {VBP VBN VBPC VBNC FAST FAST_B} {
-        bias_port $net [expr {$width - 0.75}] [expr {$port_y($net) - 0.15}] \
-                       $width [expr {$port_y($net) + 0.15}] m2 [incr index]
+        pin_rect $net m2 [expr {$width - 0.75}] [expr {$port_y($net) - 0.15}] \
+                         $width [expr {$port_y($net) + 0.15}] [incr index]
     }
     port VDD use power
     port VSS use ground
@@ -648,12 +649,6 @@ proc input_place {side cell instance x y} {
     identify $instance
     lassign $core($cell) x1 y1 x2 y2
     set placed($instance) [list [expr {$x - $x2}] [expr {$y + $y1}] [expr {$x - $x1}] [expr {$y + $y2}]]
-}
-
-proc input_label {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
 }
 
 # ----------------------------------------------------------------------------
@@ -1016,10 +1011,10 @@ proc draw_input {} {
         set low  [expr {$position - 0.15}]
         set high [expr {$position + 0.15}]
         switch $edge {
-            rail  { input_label $name m1 0 [expr {$position - 0.5}] 1.0 [expr {$position + 0.5}] [incr index] }
-            left  { input_label $name m2 0 $low 0.5 $high [incr index] }
-            right { input_label $name m2 [expr {$width - 0.5}] $low $width $high [incr index] }
-            top   { input_label $name m2 $low [expr {$height - 0.5}] $high $height [incr index] }
+            rail  { pin_rect $name m1 0 [expr {$position - 0.5}] 1.0 [expr {$position + 0.5}] [incr index] }
+            left  { pin_rect $name m2 0 $low 0.5 $high [incr index] }
+            right { pin_rect $name m2 [expr {$width - 0.5}] $low $width $high [incr index] }
+            top   { pin_rect $name m2 $low [expr {$height - 0.5}] $high $height [incr index] }
         }
     }
     port VDD use power
@@ -1058,14 +1053,6 @@ proc load_ptap {x1 y1 x2 y2} {
 proc load_mcon {x1 y x2} {
     area $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
     sky130::mcon_draw horz
-}
-
-# labelled port on a small rect of one metal
-proc load_port {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    area $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
 }
 
 # ----------------------------------------------------------------------------
@@ -1307,12 +1294,12 @@ proc draw_load {} {
     vwire m2 $aline 0.15 [expr {$height - 0.15}] 0.3
     vwire m2 $bline 0.15 [expr {$height - 0.15}] 0.3
 
-    load_port VDD    m1 0 [expr {$height - 1.0}] 1.0 $height 1
-    load_port VSS    m1 0 0 1.0 1.0 2
-    load_port A      m2 [expr {$aline - 0.15}] 0 [expr {$aline + 0.15}] 1.0 3
-    load_port B      m2 [expr {$bline - 0.15}] 0 [expr {$bline + 0.15}] 1.0 4
-    load_port FAST   m2 0 [expr {$fastpin - 0.15}] 1.0 [expr {$fastpin + 0.15}] 5
-    load_port FAST_B m2 0 [expr {$fastbpin - 0.15}] 1.0 [expr {$fastbpin + 0.15}] 6
+    pin_rect VDD    m1 0 [expr {$height - 1.0}] 1.0 $height 1
+    pin_rect VSS    m1 0 0 1.0 1.0 2
+    pin_rect A      m2 [expr {$aline - 0.15}] 0 [expr {$aline + 0.15}] 1.0 3
+    pin_rect B      m2 [expr {$bline - 0.15}] 0 [expr {$bline + 0.15}] 1.0 4
+    pin_rect FAST   m2 0 [expr {$fastpin - 0.15}] 1.0 [expr {$fastpin + 0.15}] 5
+    pin_rect FAST_B m2 0 [expr {$fastbpin - 0.15}] 1.0 [expr {$fastbpin + 0.15}] 6
     port VDD use power
     port VSS use ground
 
@@ -1563,13 +1550,13 @@ proc draw_output {} {
     via1 [expr {$width - 1.0}] $outbus
     hwire m2 $outbus [expr {$width - 1.0}] [expr {$width - 0.15}] 0.3
 
-    load_port VDD  m1 0 [expr {$height - 1.0}] 1.0 $height 1
-    load_port VSS  m1 0 0 1.0 1.0 2
-    load_port A    m2 [expr {$aline - 0.15}] 0 [expr {$aline + 0.15}] 1.0 3
-    load_port B    m2 [expr {$bline - 0.15}] 0 [expr {$bline + 0.15}] 1.0 4
-    load_port OUT  m2 [expr {$width - 0.5}] [expr {$outbus - 0.15}] $width [expr {$outbus + 0.15}] 5
-    load_port VBPC m2 0 [expr {$vbpc - 0.15}] 0.5 [expr {$vbpc + 0.15}] 6
-    load_port VBNC m2 0 [expr {$vbnc - 0.15}] 0.5 [expr {$vbnc + 0.15}] 7
+    pin_rect VDD  m1 0 [expr {$height - 1.0}] 1.0 $height 1
+    pin_rect VSS  m1 0 0 1.0 1.0 2
+    pin_rect A    m2 [expr {$aline - 0.15}] 0 [expr {$aline + 0.15}] 1.0 3
+    pin_rect B    m2 [expr {$bline - 0.15}] 0 [expr {$bline + 0.15}] 1.0 4
+    pin_rect OUT  m2 [expr {$width - 0.5}] [expr {$outbus - 0.15}] $width [expr {$outbus + 0.15}] 5
+    pin_rect VBPC m2 0 [expr {$vbpc - 0.15}] 0.5 [expr {$vbpc + 0.15}] 6
+    pin_rect VBNC m2 0 [expr {$vbnc - 0.15}] 0.5 [expr {$vbnc + 0.15}] 7
     port VDD use power
     port VSS use ground
 
@@ -1591,9 +1578,7 @@ proc block {cell instance x y} {
 proc edge_port {name y x1 x2 index} {
     hwire m2 $y $x1 $x2 0.3
     set end [expr {$x2 > $x1 ? $x2 - 0.5 : $x2}]
-    area $end [expr {$y - 0.15}] [expr {$end + 0.5}] [expr {$y + 0.15}]
-    label $name c m2
-    port make $index
+    pin_rect $name m2 $end [expr {$y - 0.15}] [expr {$end + 0.5}] [expr {$y + 0.15}] $index
 }
 
 # via1 and via2 stacked, met1 to met3
@@ -1702,9 +1687,7 @@ proc draw_core {} {
         }
     }
     foreach {name y} [list VSS 0.5 VDD [expr {$height - 0.5}]] {
-        area 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}]
-        label $name c m1
-        port make [incr index]
+        pin_rect $name m1 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}] [incr index]
     }
     port VDD use power
     port VSS use ground
@@ -1788,9 +1771,7 @@ proc draw_top {} {
         edge_port $name $y $x1 $x2 [incr index]
     }
     foreach {name y} [list VSS [expr {$bias_y + 0.5}] VDD [expr {$bias_y + 29.5}]] {
-        area 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}]
-        label $name c m1
-        port make [incr index]
+        pin_rect $name m1 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}] [incr index]
     }
     port VDD use power
     port VSS use ground

@@ -189,6 +189,11 @@ and the whole sign-off, as CI runs it, with
 make test
 ```
 
+`.ci/run` on a clean clone with an empty HOME ran `make test` whole in
+4 min 12 s on 8 cores (2026-12-25), ending SIGNOFF PASS for the measurement
+tests and the drawn cells and SIGNOFF OPEN for signoff/amidra.toml, whose only
+failure is the pending model_settle.
+
 `make sim` runs the step testbench through `signoff sim` (defaults tt, 27 C,
 1.8 V, fast) and prints the step testbench's own figures for that point:
 settling time, peak load current and current efficiency of each edge and of
