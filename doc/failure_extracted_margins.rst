@@ -42,7 +42,7 @@ Four differences between the drawn cells and the schematic were found.
 
 MB is one 8 um finger, as the master. The quad devices are 24/1 (four 6 um
 fingers each) and M5 is 24/1 (six 4 um fingers), so the input section is
-30 um tall. C_out gets a second plate of 26 x 26 um over the load section,
+30 um tall. M5 later became 36/1 (six 6 um fingers) for a crossing. C_out gets a second plate of 26 x 26 um over the load section,
 which has no met3 or met4 of its own, joined to the first plate on met4. The
 wider quad and the matched source moved the M7c headroom in the low-power
 range to 48.9 mV at ss_hot, so the low-power VBPC diode is 2.2 um wide and

@@ -33,4 +33,5 @@ M5 is 16/1, which holds Y at 1.44 V at the same instant and leaves the source
 source_headroom_fast holds it to at least 50 mV at every corner. The rest
 headroom of M4 at ss_cold moved from 57.9 to 55.4 mV (headroom_fast), and the
 FVF phase margin is at least 73.3 deg (fvf_pm). On the extracted layout M5
-had to grow again, to 24/1 (see "Own rows missed on the first extraction").
+had to grow again, to 24/1 (see "Own rows missed on the first extraction")
+and then to 36/1 (see "Headroom misses at the crossings").

@@ -818,7 +818,7 @@ proc draw_input {} {
     device input_quad_up   sky130_fd_pr__nfet_01v8_lvt {w 6 l 1 nf 6 topc 0 guard 0}     nfetlvt
     device input_quad_down sky130_fd_pr__nfet_01v8_lvt {w 6 l 1 nf 6 botc 0 guard 0}     nfetlvt
     device input_m4        sky130_fd_pr__nfet_01v8     {w 5 l 0.15 nf 6 viagb 100}       nfet
-    device input_m5        sky130_fd_pr__nfet_01v8_lvt {w 4 l 1 nf 6 topc 0 viagb 100}   nfetlvt
+    device input_m5        sky130_fd_pr__nfet_01v8_lvt {w 6 l 1 nf 6 topc 0 viagb 100}   nfetlvt
     device input_mls       sky130_fd_pr__nfet_01v8     {w 2 l 2 nf 1 botc 0 viagb 100}   nfet
     device input_mb        sky130_fd_pr__pfet_01v8     {w 8 l 1 nf 1 topc 0 guard 0}     pfet
     device input_cc        sky130_fd_pr__cap_mim_m3_1  {w 22 l 22}                       mimcap
@@ -992,6 +992,7 @@ proc draw_input {} {
     # ------------------------------------------------------------------------
 
     set gd_y [expr {([lindex $placed(input_m5_a) 1] + [lindex $placed(input_m5_a) 3]) / 2.0}]
+    set input(GD) $gd_y
     set a_pin [expr {$centre - $pin_offset}]
     set b_pin [expr {$centre + $pin_offset}]
     set index 0
@@ -1588,7 +1589,7 @@ proc stack {x y} {
 }
 
 proc draw_core {} {
-    global core_size core_pin placed
+    global core_size core_pin placed input
 
     draw_input
     draw_load
@@ -1599,14 +1600,15 @@ proc draw_core {} {
     # the right, clear of the capacitor plates by more than capm's 1.34 um.
     set side   3.0
     set width  [expr {62.0 + 2 * $side}]
-    set input  [expr {$side + 5.0}]
-    set load_y 33.0
+    set input_x0 [expr {$side + 5.0}]
+    set load_y [expr {$input(height) + 3.0}]
     set out_y  [expr {$load_y + 39.5 + 2.0}]
     set height [expr {$out_y + 58.7}]
-    array set core_size [list width $width height $height]
+    array set core_size [list width $width height $height \
+                             load_vss [expr {$load_y + 0.5}] load_vdd [expr {$load_y + 39.0}]]
 
     load amidra_core
-    block core_input  input_0  $input 0
+    block core_input  input_0  $input_x0 0
     block core_load   load_0   $side  $load_y
     block core_output output_0 $side  $out_y
 
@@ -1615,7 +1617,7 @@ proc draw_core {} {
     # ------------------------------------------------------------------------
 
     set vss_rails [list 0.5 [expr {$load_y + 0.5}] [expr {$out_y + 0.5}]]
-    set vdd_rails [list 29.5 [expr {$load_y + 39.0}] [expr {$height - 0.5}]]
+    set vdd_rails [list [expr {$input(height) - 0.5}] [expr {$load_y + 39.0}] [expr {$height - 0.5}]]
     foreach y [concat $vss_rails $vdd_rails] {
         rect m1 0 [expr {$y - 0.5}] $width [expr {$y + 0.5}]
     }
@@ -1649,9 +1651,9 @@ proc draw_core {} {
     # The input section is narrower, so its A and B jog outwards in met2 to
     # the load's columns, symmetrically about the centre.
     set jog [expr {$load_y - 1.5}]
-    foreach {from to} [list [expr {$input + 24.5}] [expr {$side + 26.32}] \
-                            [expr {$input + 27.5}] [expr {$side + 35.68}]] {
-        vwire m2 $from 30.0 $jog 0.3
+    foreach {from to} [list [expr {$input_x0 + 24.5}] [expr {$side + 26.32}] \
+                            [expr {$input_x0 + 27.5}] [expr {$side + 35.68}]] {
+        vwire m2 $from $input(height) $jog 0.3
         hwire m2 $jog $from $to 0.3
         vwire m2 $to $jog $load_y 0.3
         vwire m2 $to [expr {$load_y + 39.5}] $out_y 0.3
@@ -1662,22 +1664,22 @@ proc draw_core {} {
     # ------------------------------------------------------------------------
 
     # core_pin(NET) keeps the height of each side port for the top cell
-    set right_in [expr {$input + 52.0}]
+    set right_in [expr {$input_x0 + $input(width)}]
     set right_out [expr {$side + 62.0}]
     set index 1
     foreach {name edge y from} [list \
-        INP    left  8.05                     $input \
-        G_A    left  5.0                      $input \
-        GD_A   left  26.125                   $input \
-        VBP    left  18.4                     $input \
-        VBN    left  16.3                     $input \
+        INP    left  $input(INP)              $input_x0 \
+        G_A    left  $input(G)                $input_x0 \
+        GD_A   left  $input(GD)               $input_x0 \
+        VBP    left  $input(VBP)              $input_x0 \
+        VBN    left  $input(VBN)              $input_x0 \
         FAST   left  [expr {$load_y + 34.0}]  $side \
         FAST_B left  [expr {$load_y + 31.6}]  $side \
         VBPC   left  [expr {$out_y + 27.07}]  $side \
         VBNC   left  [expr {$out_y + 14.875}] $side \
-        INN    right 8.7                      $right_in \
-        G_B    right 5.0                      $right_in \
-        GD_B   right 26.125                   $right_in \
+        INN    right $input(INN)              $right_in \
+        G_B    right $input(G)                $right_in \
+        GD_B   right $input(GD)               $right_in \
         OUT    right [expr {$out_y + 16.8}]   $right_out] {
         set core_pin($name) $y
         if {$edge eq "left"} {
@@ -1737,9 +1739,8 @@ proc draw_top {} {
     }
 
     # supplies: the bias rails drop to the load's rails of the core
-    set load_vss 33.5
-    set load_vdd [expr {33.0 + 39.0}]
-    foreach {y1 y2} [list [expr {$bias_y + 0.5}] $load_vss [expr {$bias_y + 29.5}] $load_vdd] {
+    foreach {y1 y2} [list [expr {$bias_y + 0.5}] $core_size(load_vss) \
+                          [expr {$bias_y + 29.5}] $core_size(load_vdd)] {
         hwire m1 $y1 57.5 [expr {$x + 0.2}] 1.0
         stack $x $y1
         vwire m3 $x $y1 $y2 0.6

@@ -24,7 +24,7 @@ XM4  X   G   VSS VSS sky130_fd_pr__nfet_01v8     w=30 l=0.15 ad=8.7  as=8.7  pd=
 * lvt follower keeps Y below the source's headroom at ss and -40 C. It is wide
 * because it must lift G quickly while M4 sinks the boosted current, and a
 * narrow one pushed Y to within 0.1 V of VDD then.
-XM5  VDD Y   GD  VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1    ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM5  VDD Y   GD  VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=1    ad=10.44 as=10.44 pd=72.58 ps=72.58
 * copy of the VBN diode, I_ls = Ib / 2
 XMLS GD  VBN VSS VSS sky130_fd_pr__nfet_01v8     w=2  l=2    ad=0.58 as=0.58 pd=4.6  ps=4.6
 
