@@ -18,12 +18,15 @@ RNG_LEVEL      = $(if $(filter fast,$(RNG)),1,$(if $(filter lp,$(RNG)),0,$(error
 # Simulation
 # ----------------------------------------------------------------------------
 
+# Every simulation target draws the layout first, because the rows run on its
+# extraction.
+
 # One nominal run (--samples 0 leaves out the mismatch samples of any row).
 # signoff sim also judges every row of the step bench at the point asked, and
 # exits 1 when one misses (settle_fast under RNG=lp, say); those verdicts are
 # not this target's. The filter prints the step bench's own figures and fails
 # when the run or a figure is missing.
-sim:
+sim: layout
 	mkdir -p build
 	signoff sim $(CONFIG) step --corner $(SIGNOFF_CORNER) --at temp=$(TEMP) \
 	    --at vdd=$(VDD) --at rng=$(RNG_LEVEL) --samples 0 --out build/sim \
@@ -33,7 +36,7 @@ sim:
 ron:
 	tclsh scripts/ron_sweep.tcl
 
-crossings:
+crossings: layout
 	tclsh scripts/crossings.tcl
 
 # The mismatch samples that CI leaves out: low-power settling and supply
@@ -45,7 +48,7 @@ MISMATCH_RUNS = step:tt:0:settle_lp_mismatch idle:tt:0:iq_lp_mismatch \
                 offset:ss_cold:1:offset_fast offset:ss_cold:0:offset_lp \
                 offset:ff_hot:1:offset_fast offset:ff_hot:0:offset_lp
 
-mismatch:
+mismatch: layout
 	rm -rf build/mismatch
 	mkdir -p build/mismatch
 	date -u '+%Y-%m-%d %H:%M UTC' > build/mismatch/summary.txt

@@ -71,5 +71,5 @@ least 49.6 deg, from ``make test`` on the schematic. The wider boost also
 pulls the FVF drain node Y up further on the falling edge, which is covered
 in "FVF source out of headroom during the step". These figures are from the
 schematic with estimated wire loads. The extracted layout needed a second
-plate of C_out and a matched FVF source, after which boost_fast is 156.6 to
-203.1 uA (see "Own rows missed on the first extraction").
+plate of C_out and a matched FVF source, after which boost_fast is 156.7 to
+202.9 uA (see "Own rows missed on the first extraction").

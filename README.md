@@ -51,7 +51,7 @@ The top cell has the following ports.
 
 The table below gives the worst figure of each row at each corner on the
 extracted layout, from the run of `signoff run signoff/amidra.toml` that
-`make test` made on this tree (2026-12-25, 4 min 5 s on 8 cores), and beside it the worst figure over the corners on the schematic of
+`make test` made on this tree (2026-12-25), and beside it the worst figure over the corners on the schematic of
 the same sizes, from `signoff sim signoff/amidra.toml step loop fvf idle
 offset function headroom rload --schematic`. That schematic carries junction
 areas but no wire loads, because the extraction replaced them. The corners
@@ -62,36 +62,36 @@ settle_fast_1v45) gate nothing.
 
 | Row                  | Limit         | Unit | tt      | ss_cold | ss_hot  | ff_hot  | schematic |
 |----------------------|---------------|------|--------:|--------:|--------:|--------:|----------:|
-| settle_fast          | at most 300   | ns   |    45.5 |    92.9 |    60.1 |    45.6 |      80.3 |
-| settle_lp            | at most 2500  | ns   |   365.9 |   541.7 |   583.2 |   424.4 |     490.8 |
-| iq_fast              | at most 130   | uA   |   104.4 |         |         |         |     109.8 |
-| iq_lp                | at most 16    | uA   |    13.4 |         |         |         |      14.0 |
-| pm_fast              | at least 55   | deg  |    69.0 |    71.7 |    68.1 |    69.5 |      69.9 |
-| pm_lp                | at least 55   | deg  |    64.8 |    69.8 |    63.1 |    63.3 |      66.6 |
-| gain_fast            | at least 46   | dB   |    73.4 |    74.5 |    70.1 |    70.9 |      69.1 |
-| gain_lp              | at least 46   | dB   |    73.2 |    73.8 |    72.0 |    71.5 |      69.7 |
-| fvf_pm               | at least 45   | deg  |    74.5 |    76.1 |    74.8 |    74.4 |      74.6 |
-| offset_fast          | at most 4     | mV   |    2.19 |         |         |         |      2.42 |
-| offset_lp            | at most 4     | mV   |    2.10 |         |         |         |      2.33 |
-| function_tt          | at most 1     | LSB  | 0.00068 |         |         |         |   0.00034 |
-| function             | at most 1     | LSB  | 0.00068 |   0.002 | 0.00034 | 0.00034 |    0.0014 |
+| settle_fast          | at most 300   | ns   |    42.4 |    90.7 |    57.9 |    41.9 |      78.8 |
+| settle_lp            | at most 2500  | ns   |   409.0 |   537.8 |   591.3 |   434.8 |     484.8 |
+| iq_fast              | at most 130   | uA   |   104.7 |         |         |         |     110.1 |
+| iq_lp                | at most 16    | uA   |    13.4 |         |         |         |      14.1 |
+| pm_fast              | at least 55   | deg  |    68.7 |    71.3 |    67.9 |    69.3 |      69.7 |
+| pm_lp                | at least 55   | deg  |    64.4 |    69.6 |    62.8 |    63.0 |      66.2 |
+| gain_fast            | at least 46   | dB   |    73.4 |    74.5 |    70.2 |    70.9 |      69.1 |
+| gain_lp              | at least 46   | dB   |    73.3 |    73.8 |    72.1 |    71.6 |      69.7 |
+| fvf_pm               | at least 45   | deg  |    74.5 |    75.9 |    74.7 |    74.4 |      74.3 |
+| offset_fast          | at most 4     | mV   |    2.10 |         |         |         |      2.41 |
+| offset_lp            | at most 4     | mV   |    1.96 |         |         |         |      2.33 |
+| function_tt          | at most 1     | LSB  | 0.00034 |         |         |         |   0.00034 |
+| function             | at most 1     | LSB  | 0.00034 |  0.0017 | 0.00034 | 0.00034 |    0.0034 |
 | model_settle         | at most 15    | %    | pending | pending | pending | pending |   pending |
-| ce_fast              | at least 0.8  |      |   0.385 |         |         |         |     0.393 |
-| settle_fast_1v45     | at most 300   | ns   |   138.4 |   176.3 |   176.3 |   137.0 |     162.2 |
-| headroom_fast        | at least 50   | mV   |   110.5 |    61.1 |    57.3 |   153.8 |      62.0 |
-| headroom_lp          | at least 50   | mV   |   138.4 |   114.6 |    73.1 |   114.7 |      93.5 |
+| ce_fast              | at least 0.8  |      |   0.386 |         |         |         |     0.392 |
+| settle_fast_1v45     | at most 300   | ns   |   134.9 |   165.7 |   165.7 |   135.2 |     157.5 |
+| headroom_fast        | at least 50   | mV   |   110.3 |    60.7 |    57.6 |   153.6 |      61.8 |
+| headroom_lp          | at least 50   | mV   |   138.2 |   114.5 |    73.4 |    98.3 |      93.8 |
 | rac_fast             | 10 to 20      | kOhm |    13.5 |    14.5 |    16.0 |    12.0 |      16.0 |
 | rac_lp               | 75 to 135     | kOhm |    93.8 |   102.2 |   108.6 |    84.0 |     108.6 |
-| switch_share         | at most 5     | %    |    2.04 |   0.619 |    4.45 |    1.17 |      4.34 |
-| pm_open              | at least 45   | deg  |    52.6 |    58.6 |    51.4 |    51.4 |      55.6 |
-| function_follow      | at most 10    | mV   |   0.082 |   0.063 |   0.085 |   0.121 |     0.141 |
-| lp_ripple            | at most 0.293 | mV   |   0.001 |       0 |   0.001 |       0 |     0.001 |
-| boost_fast           | at least 150  | uA   |   203.1 |   156.6 |   169.9 |   199.5 |     154.6 |
-| source_headroom_fast | at least 50   | mV   |   381.4 |    54.9 |   215.0 |   695.1 |      76.6 |
-| settle_fast_mismatch | at most 300   | ns   |    63.8 |         |         |         |      57.2 |
-| pm_fast_mismatch     | at least 55   | deg  |    66.2 |         |         |         |      67.4 |
-| pm_lp_mismatch       | at least 55   | deg  |    59.7 |         |         |         |      64.6 |
-| iq_fast_mismatch     | at most 130   | uA   |   111.4 |         |         |         |     119.4 |
+| switch_share         | at most 5     | %    |    2.03 |   0.618 |    4.45 |    1.17 |      4.33 |
+| pm_open              | at least 45   | deg  |    52.3 |    58.2 |    51.1 |    51.1 |      55.2 |
+| function_follow      | at most 10    | mV   |   0.081 |   0.062 |   0.084 |   0.120 |     0.140 |
+| lp_ripple            | at most 0.293 | mV   |       0 |       0 |       0 |       0 |         0 |
+| boost_fast           | at least 150  | uA   |   202.9 |   156.7 |   169.8 |   198.5 |     154.5 |
+| source_headroom_fast | at least 50   | mV   |   400.6 |    71.9 |   237.2 |   716.2 |      91.4 |
+| settle_fast_mismatch | at most 300   | ns   |    58.4 |         |         |         |      55.2 |
+| pm_fast_mismatch     | at least 55   | deg  |    66.4 |         |         |         |      67.1 |
+| pm_lp_mismatch       | at least 55   | deg  |    61.2 |         |         |         |      64.3 |
+| iq_fast_mismatch     | at most 130   | uA   |   110.3 |         |         |         |     119.7 |
 
 The offset rows are the sigma of 30 fixed-seed mismatch samples at tt, and the
 four rows ending in _mismatch hold every one of 30 samples at tt to the limit.
@@ -109,18 +109,18 @@ yet.
 
 The supply current is held at tt only, and its spread is given here for the
 datasheet. `signoff sim signoff/amidra.toml idle --corner
-tt,ss_cold,ss_hot,ff_hot --samples 0` on the extraction gave 86.6 to 115.6 uA
-in the fast range and 10.9 to 15.4 uA in the low-power range over the four
+tt,ss_cold,ss_hot,ff_hot --samples 0` on the extraction gave 87.1 to 115.9 uA
+in the fast range and 11.0 to 15.4 uA in the low-power range over the four
 corners (ss_cold lowest, ff_hot highest), and the 30 mismatch samples of
-iq_fast_mismatch ran from 99.0 to 111.4 uA at tt. `make mismatch`
+iq_fast_mismatch ran from 100.1 to 110.3 uA at tt. `make mismatch`
 (2026-12-25, on the extraction) gave these figures outside CI.
 
 | Row                | Figure                                   | Limit        |
 |--------------------|------------------------------------------|--------------|
-| settle_lp_mismatch | 346.1 to 496.1 ns over 30 samples, tt    | at most 2500 |
-| iq_lp_mismatch     | 12.32 to 15.08 uA over 30 samples, tt    | at most 16   |
-| offset_fast        | sigma 2.33 mV at ss_cold, 2.14 at ff_hot | at most 4    |
-| offset_lp          | sigma 2.24 mV at ss_cold, 2.08 at ff_hot | at most 4    |
+| settle_lp_mismatch | 347.0 to 468.9 ns over 30 samples, tt    | at most 2500 |
+| iq_lp_mismatch     | 12.67 to 14.35 uA over 30 samples, tt    | at most 16   |
+| offset_fast        | sigma 2.25 mV at ss_cold, 2.05 at ff_hot | at most 4    |
+| offset_lp          | sigma 2.10 mV at ss_cold, 1.94 at ff_hot | at most 4    |
 
 The sampling switch of the testbench holds at most 500 Ohm over 0.75 to
 1.05 V. `make ron` printed a worst case of 197 Ohm (ss at 1.45 V and 70 C)
@@ -135,17 +135,15 @@ run above it was 1.72 V at tt, 1.56 V at ss_cold, 1.54 V at ss_hot and
 `make crossings` runs the block testbenches (bias, rload, fvf, headroom, loop,
 step and function) at four crossings outside CI: ss at -40 C and 1.98 V, ff at
 85 C and 1.6 V, and slow transistors with low passives (ss, -40 C, 1.6 V) and
-fast transistors with high passives (ff, 85 C, 1.98 V). Its last run, on the
-extraction, met every row except two own rows and the stretch row ce_fast
-(0.37 to 0.40). headroom_fast gave 30.0 mV against 50 at ff, 85 C, 1.6 V with
-OUT at 1.05 V, where M7c is left 130 mV, and source_headroom_fast gave
-44.4 mV against 50 with slow transistors and low passives. Both stand in
-signoff/pending (see "Headroom misses at the crossings" in doc/). The tightest
-met figures were headroom_lp at 50.5 mV (ff, 85 C, 1.6 V), pm_lp_mismatch at
-55.6 deg (ss, -40 C, 1.98 V), boost_fast at 151.4 uA (slow transistors, low
-passives) and pm_open at 48.2 deg (fast transistors, high passives). The miss
-count that run printed was wrong, because scripts/crossings.tcl matched only
-the schematic's wording of a met row; it has been mended since.
+fast transistors with high passives (ff, 85 C, 1.98 V). Its last run
+(2026-12-25, on the extraction) met every row except one own row and the
+stretch row ce_fast (0.37 to 0.40), and printed "1 rows missed". headroom_fast
+gave 30.2 mV against 50 at ff, 85 C, 1.6 V with OUT at 1.05 V, where M7c is
+left about 130 mV, and it stands in signoff/pending (see "Headroom misses at
+the crossings" in doc/). The tightest met figures were headroom_lp at 50.8 mV
+(ff, 85 C, 1.6 V), boost_fast at 151.5 uA (slow transistors, low passives),
+pm_lp_mismatch at 56.9 deg and pm_open at 47.9 deg (fast transistors, high
+passives), and rac_lp at 76.5 kOhm (slow transistors, low passives).
 
 ## 3. Layout
 
@@ -201,8 +199,8 @@ the worse edge (settle_ns, ipk_ua, ce). It leaves out signoff's verdicts on
 the rows of that bench, which are judged at their own ranges, and fails when a
 figure is missing. CORNER takes a corner name or a process (ss maps to ss_cold
 and ff to ff_hot, whose resistor and capacitor corners they carry), and RNG
-takes fast or lp. It simulates the extraction of the drawn buffer, so it needs
-`make layout` first.
+takes fast or lp. It simulates the extraction of the drawn buffer, and draws
+the layout first, as `make mismatch` and `make crossings` do.
 
 `make layout` writes the cells and their GDS to build/layout. `make lvs` and
 `make pex` both run `signoff extract`, which runs Magic's extraction and
