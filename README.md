@@ -188,7 +188,7 @@ make test
 ```
 
 `.ci/run` on a clean clone with an empty HOME ran `make test` whole in
-4 min 12 s on 8 cores (2026-12-25), ending SIGNOFF PASS for the measurement
+4 min 17 s on 8 cores (2026-12-25), ending SIGNOFF PASS for the measurement
 tests and the drawn cells and SIGNOFF OPEN for signoff/amidra.toml, whose only
 failure is the pending model_settle.
 
