@@ -12,7 +12,8 @@ RNG    ?= fast
 SIGNOFF_CORNER = $(or $(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot),$(CORNER))
 RNG_LEVEL      = $(if $(filter fast,$(RNG)),1,$(if $(filter lp,$(RNG)),0,$(error RNG must be fast or lp)))
 
-.PHONY: sim test ron crossings mismatch decks check-decks measure-tests layout lvs pex model clean
+.PHONY: sim test ron crossings mismatch replay plots decks check-decks measure-tests \
+        layout lvs pex model clean
 
 # ----------------------------------------------------------------------------
 # Simulation
@@ -62,18 +63,39 @@ mismatch: layout
 	done
 	cat build/mismatch/summary.txt
 
+# The first 50 acquisitions of the replay on the extracted transistors and
+# on the model fitted at tt, for the recorded model-to-transistor difference
+replay: layout
+	rm -rf build/replay
+	mkdir -p build/replay
+	date -u '+%Y-%m-%d %H:%M UTC' > build/replay/summary.txt
+	signoff sim scripts/replay.toml model_replay --corner tt --out build/replay/run \
+	    > build/replay/run.log 2>&1 || true
+	grep -E '^row |^model_replay tt' build/replay/run.log >> build/replay/summary.txt
+	grep -q '^row replay_difference' build/replay/run.log || \
+	    { echo "no verdict of row replay_difference in build/replay/run.log"; exit 1; }
+	cat build/replay/summary.txt
+
+# datasheet curves in doc/plots and the layout picture (needs gnuplot)
+plots: layout
+	tclsh scripts/plots.tcl
+
 # ----------------------------------------------------------------------------
 # Generated decks
 # ----------------------------------------------------------------------------
 
 decks:
 	tclsh scripts/function_deck.tcl
+	tclsh scripts/replay_deck.tcl
 
 check-decks:
 	mkdir -p build/decks
 	tclsh scripts/function_deck.tcl build/decks/function.spice
 	cmp bench/function.spice build/decks/function.spice || \
 	    { echo "bench/function.spice differs from scripts/function_deck.tcl"; exit 1; }
+	tclsh scripts/replay_deck.tcl build/decks/replay.spice
+	cmp bench/replay.spice build/decks/replay.spice || \
+	    { echo "bench/replay.spice differs from scripts/replay_deck.tcl"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Sign-off
@@ -115,12 +137,14 @@ lvs pex: layout
 	@ls -l $(addprefix build/extracted/,$(addsuffix .spice,$(DRAWN)))
 
 # ----------------------------------------------------------------------------
-# Parts not built yet
+# Model
 # ----------------------------------------------------------------------------
 
+# The model bench compiles its own copy in each run folder; this one is for
+# use outside sign-off (load it with pre_osdi build/model/amidra.osdi).
 model:
-	@echo "make $@: not built yet; the Verilog-A model is listed in signoff/pending"
-	@exit 1
+	mkdir -p build/model
+	openvaf model/amidra.va -o build/model/amidra.osdi
 
 clean:
 	rm -rf build

@@ -16,7 +16,16 @@ set cases {
     margin_known       2       pm_again_deg
     tian_known         1       pm_deg
     acquisition_known  1       err_lsb
+    overshoot_known    1       overshoot_pct
+    overshoot_known    2       overshoot_pct
+    replay_known       1       replay_lsb
     window_known       1       min_v
+    noise_known        1       {noise_uv res_share_pct}
+    noise_known        2       res_share_pct
+    noise_known        3       switch_uv
+    noise_known        4       noise_uv
+    noise_known        5       {noise_uv switch_uv res_share_pct}
+    noise_known        6       noise_uv
 }
 
 # ----------------------------------------------------------------------------
