@@ -300,8 +300,13 @@ repairs and the layout, without simulation.
      - A one-pole model settles 22 to 34 % slower than the transistors at the
        phase margins seen here.
      - serious
-     - The model will carry a non-dominant pole set from the loop run.
-     - Open. The model is not built yet and stands on the pending list.
+     - The model carries a non-dominant pole set from the loop run's phase
+       margin. A pole alone still overshot on the full-scale step, so the
+       pole also rises while a large output current collapses, with the rate
+       taken from an open-loop pulse run (see "Model overshoot on the
+       full-scale step").
+     - model_settle at every corner, with the phase margin and small-step
+       overshoot of model and transistors printed by the model testbench.
    * - R15
      - With the top cell listed, the function testbench stands in for every
        listed cell, but it holds only amidra, so the leaves would have no
@@ -317,7 +322,9 @@ repairs and the layout, without simulation.
      - Each fault patches spice/ and layout/amidra.tcl together and is
        rebuilt by ``make layout``. The load rows stay schematic figures, and
        the README says so.
-     - The faults check of both configurations, and the README's results.
+     - The faults check of both configurations (swapped_range_lines caught
+       by pm_fast, master_strip_on_vbp by iq_lp, crossed_fvf_joins by LVS),
+       and the README's results.
    * - R17
      - On the extraction the plan's transients and mismatch samples would not
        fit the CI budget.

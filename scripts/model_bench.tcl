@@ -72,6 +72,10 @@ proc expand {source cells} {
             lappend out ".include $header" ".include $cells"
         } elseif {[regexp {^\.include\s+(\S+)$} $line -> path]
                   && [file pathtype $path] eq "relative"} {
+            # a deck generated into the run folder includes from bench/
+            if {![file exists [file join $bench_dir $path]]} {
+                set bench_dir [file normalize bench]
+            }
             set path [file normalize [file join $bench_dir $path]]
             if {[string first "../spice/amidra.spice" [read_text $path]] >= 0} {
                 lappend out {*}[expand $path $cells]
@@ -515,9 +519,11 @@ if {$replay_count > 0} {
         write_deck replay_$kind $dir/replay_short.spice $kind \
             [dict create rng 1 cload $cload] {"print sampled > sampled.txt"}
         set short($kind) [run_deck replay_$kind {replay_lsb}]
+        # print lists index, time and value; rows past the vector's end
+        # carry no value
         set values {}
         foreach line [split [read_text $dir/sampled.txt] "\n"] {
-            if {[regexp {^\s*(\d+)\s+(\S+)\s*$} $line -> index value]} {
+            if {[regexp {^\s*(\d+)\s+(\S+)\s+(\S+)\s*$} $line -> index time value]} {
                 lappend values $value
             }
         }
