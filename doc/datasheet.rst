@@ -1,0 +1,410 @@
+.. ============================================================================
+.. datasheet.rst -- AMIDRA unity-gain buffer datasheet
+.. ============================================================================
+
+====================================================
+AMIDRA Super Class AB Unity-Gain Buffer, SKY130
+====================================================
+
+1. Description
+==============
+
+AMIDRA is a unity-gain buffer in the SKY130 PDK that drives the 10 pF
+sampling capacitor of a 10-bit SAR converter. The input is a low-threshold
+NMOS pair cross-coupled through two flipped voltage followers (FVF), loaded
+by a PMOS pair with local common-mode feedback (LCMFB) through two matched
+resistors, and followed by a cascoded class AB output stage. A large input
+step drives the input pair far from its quiescent point, so the output
+current grows with the square of the step while the quiescent current stays
+low. The RNG pin selects one of two ranges: a fast range for acquisition and
+a low-power range for the time between conversions.
+
+Features:
+
+* settles a full-scale 300 mV step on 10 pF to 0.1 % in 42 ns (tt) and at
+  most 91 ns over the corners, on the extracted layout
+* 105 uA quiescent current in the fast range and 13.4 uA in the low-power
+  range (tt)
+* 1.6 to 1.98 V supply, -40 to 85 C, 0.75 to 1.05 V signal range
+* 1 uA reference current, every bias derived from it
+* 141.5 x 133.2 um (18888 um2) drawn in Magic from the PDK's generators
+* continuous-time Verilog-A model for OpenVAF, fitted to the transistors at
+  each corner
+
+2. Pins
+=======
+
+The cell has seven pins.
+
++-------+-----------+------------------------------+-----------------------------------+
+| Pin   | Direction | Level                        | Function                          |
++=======+===========+==============================+===================================+
+| VDD   | supply    | 1.6 to 1.98 V                | supply                            |
++-------+-----------+------------------------------+-----------------------------------+
+| VSS   | ground    | 0 V                          | ground and substrate              |
++-------+-----------+------------------------------+-----------------------------------+
+| IBIAS | input     | 1 uA sunk, pin near 0.54 V   | reference current                 |
++-------+-----------+------------------------------+-----------------------------------+
+| RNG   | input     | VSS or VDD                   | low: low-power range, high: fast  |
++-------+-----------+------------------------------+-----------------------------------+
+| INP   | input     | 0.75 to 1.05 V               | signal input                      |
++-------+-----------+------------------------------+-----------------------------------+
+| INN   | input     | tied to OUT                  | feedback input                    |
++-------+-----------+------------------------------+-----------------------------------+
+| OUT   | output    | 0.75 to 1.05 V               | drives the sampling switch        |
++-------+-----------+------------------------------+-----------------------------------+
+
+3. Block diagram
+================
+
+The bias block derives every bias line and the range controls from IBIAS and
+RNG. The core holds the input stage, the load and the output stage, with the
+output capacitor C_out on OUT.
+
+::
+
+                 +--------------+  VBP VBN VBPC VBNC   +------------------------------------+
+ IBIAS (1 uA) -->| amidra_bias  |--------------------->| amidra_core                        |
+ RNG ----------->| range decode |  FAST FAST_B ------->|                                    |
+                 +--------------+                      |  INP -> FVF a --X_a--> source of M2 |
+                                                       |  INN -> FVF b --X_b--> source of M1 |
+ INP ------------------------------------------------->|  M1 (INP), M2 (INN) -> A, B        |
+ INN ------------------------------------------------->|  LCMFB load M6a/b, R_a, R_b -> C   |
+                                                       |  A -> M7/M7c ----------+--> OUT     |
+                                                       |  B -> M8/M8c -> M9/M10 mirror -+    |
+                                                       |  C_out on OUT                      |
+                                                       +------------------------------------+
+
+4. Operating conditions
+=======================
+
+Every figure in this datasheet holds over the conditions below.
+
++--------------------------+-----------------------------------------------+
+| Condition                | Range                                         |
++==========================+===============================================+
+| Supply VDD               | 1.6 to 1.98 V                                 |
++--------------------------+-----------------------------------------------+
+| Temperature              | -40 to 85 C                                   |
++--------------------------+-----------------------------------------------+
+| Reference current IBIAS  | 1 uA, sunk by the pin                         |
++--------------------------+-----------------------------------------------+
+| Signal range (INP, OUT)  | 0.75 to 1.05 V                                |
++--------------------------+-----------------------------------------------+
+| Load                     | 10 pF through a sampling switch of at most    |
+|                          | 500 Ohm (section 7.3)                         |
++--------------------------+-----------------------------------------------+
+| Source impedance at INP  | 1 kOhm with 1 ns edges (testbench drive)      |
++--------------------------+-----------------------------------------------+
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors
+and capacitors high), ss_hot (1.6 V, 85 C, high) and ff_hot (1.98 V, 85 C,
+low).
+
+5. Electrical characteristics
+=============================
+
+The table gives the typical figure at tt and the least and greatest over the
+four corners and, where a row has them, the 30 fixed-seed mismatch samples
+at tt. Every figure comes from the extracted layout (extracted) in the
+``signoff run signoff/amidra.toml`` of ``make test`` named in section 5.1,
+unless it is marked schematic or model.
+
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Parameter                        | Conditions               | Min    | Typ    | Max    | Unit | Source    |
++==================================+==========================+========+========+========+======+===========+
+| Settling to 0.1 %, fast range    | 0.75 to 1.05 V and back  | 37.5   | 42.4   | 90.7   | ns   | extracted |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Settling to 0.1 %, low-power     | 0.75 to 1.05 V and back  | 409    | 409    | 591    | ns   | extracted |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Settling, fast, VDD 1.45 V       | 0 and 70 C (stretch)     | 99.0   | 135    | 166    | ns   | extracted |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Quiescent current, fast range    | VDD pin, switch closed   | 87.1   | 104.7  | 115.9  | uA   | extracted |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Quiescent current, low-power     | VDD pin, switch closed   | 11.0   | 13.4   | 15.4   | uA   | extracted |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Open-loop DC gain, fast range    | OUT 0.75 to 1.05 V       | 70.2   | 73.9   | 75.9   | dB   | extracted |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Open-loop DC gain, low-power     | OUT 0.75 to 1.05 V       | 71.6   | 73.7   | 75.1   | dB   | extracted |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Unity-gain frequency, fast range | 10 pF, 0.9 V             | 7.8    | 9.4    | 9.4    | MHz  | extracted |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Phase margin, fast range         | 5 to 20 pF               | 66.4   | 75.8   | 84.2   | deg  | extracted |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Phase margin, low-power          | 5 to 20 pF               | 61.2   | 71.2   | 81.1   | deg  | extracted |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Phase margin, switch open        | C_out only, both ranges  | 51.1   | 52.3   | 59.9   | deg  | extracted |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| FVF loop phase margin            | each loop, both ranges   | 74.4   | 74.5   | 78.3   | deg  | extracted |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Input offset, sigma, fast range  | 30 samples at tt         |        | 2.10   |        | mV   | extracted |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Input offset, sigma, low-power   | 30 samples at tt         |        | 1.96   |        | mV   | extracted |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Peak load current, fast step     | worse edge               | 156.7  | 202.9  | 202.9  | uA   | extracted |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Current efficiency, fast step    | peak load over VDD pin   |        | 0.386  |        |      | extracted |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Output noise at the sampled node | 1 Hz to 10 GHz, fast     | 46.4   | 59.6   | 67.5   | uV   | extracted |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Output noise at the sampled node | 1 Hz to 10 GHz, low-power| 42.2   | 57.1   | 68.4   | uV   | extracted |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Acquisition error after 300 ns   | against 3 us, 5 levels   | 0.0003 | 0.0003 | 0.0017 | LSB  | extracted |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Drain headroom margin, fast      | OUT 0.75 and 1.05 V      | 57.6   | 110.3  | 193.8  | mV   | extracted |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Load resistance A to C, fast     | C within 50 mV           | 12.0   | 13.5   | 16.0   | kOhm | schematic |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Load resistance A to C, low-power| C within 50 mV           | 84.0   | 93.8   | 108.6  | kOhm | schematic |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+| Model settling against transistor| fast range               | 7.8    | 8.7    | 13.1   | %    | model     |
++----------------------------------+--------------------------+--------+--------+--------+------+-----------+
+
+Where a row spans several loads or levels, the typical figure is the one at
+10 pF and 0.9 V. The settling time is timed from the input edge to the last exit of the
+sampled node from 0.3 mV around its own final value, the worse of both edges.
+The quiescent current is the VDD pin current averaged from 5 to 6 us with the
+sampling switch closed. The noise is integrated from ``.noise`` at the
+sampled node, with the testbench's 1 kOhm source resistor left out. The
+sampling switch is in the figure (12 uV at tt in the fast range), and the
+poly resistors give 4.9 % of the noise power at tt. ngspice has no periodic
+noise analysis, so this is an estimate of the noise that the sampling
+capacitor holds. The acquisition error compares each 300 ns acquisition with
+a 3 us acquisition of the same level after the same preset, in LSB of
+0.293 mV. The load resistance rows drive a schematic copy of the load, which
+is not drawn on its own.
+
+5.1 Runs
+--------
+
+The extracted figures come from ``make test`` (2026-12-25) unless noted.
+Supply-current spreads over the corners come from ``signoff sim
+signoff/amidra.toml idle --corner tt,ss_cold,ss_hot,ff_hot --samples 0`` and
+the unity-gain frequency from the model testbench's transistor runs. The
+noise figures at the four corners come from the noise rows of the same sign-off
+run.
+
+6. Typical performance curves
+=============================
+
+Every curve below was made by ``make plots`` (scripts/plots.tcl) from
+simulations of the extracted layout, except where the caption says model.
+
+.. figure:: plots/amidra_step.png
+
+   Settling of the sampled node after a 0.75 to 1.05 V step and back, both
+   ranges, at tt and at the slowest corner of each range (scripts/plots.tcl).
+
+.. figure:: plots/amidra_loop.png
+
+   Loop gain and phase at tt, 0.9 V, 10 pF with the switch closed
+   (scripts/plots.tcl).
+
+.. figure:: plots/amidra_transfer.png
+
+   Output current against differential input with OUT held at 0.9 V, at tt:
+   the extracted transistors and the model fitted to them, both ranges
+   (scripts/plots.tcl).
+
+.. figure:: plots/amidra_supply.png
+
+   VDD pin current and load current during the fast step at tt
+   (scripts/plots.tcl).
+
+.. figure:: plots/amidra_ron.png
+
+   On-resistance of the sampling switch over the input range at the four
+   corners, with the behavioural gate level (scripts/plots.tcl).
+
+.. figure:: plots/amidra_noise.png
+
+   Output noise density at the sampled node at tt, both ranges, including the
+   testbench's 1 kOhm source resistor that the integrated figure leaves out
+   (scripts/plots.tcl).
+
+7. Application information
+==========================
+
+7.1 Reference current
+---------------------
+
+IBIAS must sink 1 uA from a current source to VDD. The pin is the gate and
+drain of an NMOS diode and sits near 0.54 V at tt. Every bias line of the
+buffer is a mirror of this current, so the quiescent current and the
+settling time scale with it, and the buffer is off with IBIAS open.
+
+7.2 Range control
+-----------------
+
+RNG selects the fast range when high and the low-power range when low. The
+fast range must be selected at least 1 us before an acquisition starts,
+which is what the function testbench does, so that the bias lines and the
+load have settled. Between conversions RNG can be held low, and OUT then
+follows INP within 0.293 mV peak to peak from 1 us after RNG falls (own row
+lp_ripple).
+
+7.3 Feedback and load
+---------------------
+
+INN must be tied to OUT next to the cell, because the buffer is
+compensated for that connection and the resistance of a long wire would sit
+inside the loop. The load was specified and verified as the SAR's sampling
+switch into 10 pF of cap_mim_m3_1: a transmission gate of
+nfet_01v8_lvt (6/0.15 um) and pfet_01v8_lvt (6/0.35 um) whose NMOS gate is
+bootstrapped to about V(IN) + VDD while sampling. Its on-resistance stays
+under 500 Ohm over 0.75 to 1.05 V. ``make ron`` gave at most 197 Ohm over the
+corners and the crossings with the behavioural gate level, and the transistor
+bootstrap of the function testbench held the gate at least 1.54 V above the
+input on the extraction. With the switch open the buffer stays stable on its
+own C_out (phase margin at least 51 deg).
+
+8. Behavioural model
+====================
+
+8.1 Equations
+-------------
+
+model/amidra.va is a continuous-time Verilog-A model with the pins of the
+cell. For each range it carries the figures below, and RNG blends the two
+sets through a logistic function of V(RNG) centred on VDD/2 with a 20 mV
+slope. The differential input reaches the output stage through a
+non-dominant pole tau2, and the output current is
+
+  I = isrc tanh((gm v + beta v abs(v)) / isrc) for a sourced current, and the
+  same with isnk for a sunk one,
+
+where v is the lagged input. tau2 shrinks by the output current over irel
+while that current is larger than the law gives for the present input, as
+the transistors' current collapses faster than it builds up. OUT carries
+rout to mid-supply and cout to VSS. VDD draws iq plus ksrc times the sourced
+current and ksnk times the sunk one, and the currents scale with the
+reference current at IBIAS. Cross, timer, transition, idtmod and absdelay are
+not used.
+
+The parameters below were fitted at tt by the model testbench.
+
++-------------+----------------------------------------------+------------+------------+-------+
+| Parameter   | Meaning                                      | Fast       | Low-power  | Unit  |
++=============+==============================================+============+============+=======+
+| iq          | quiescent supply current (idle testbench)    | 104.7      | 13.44      | uA    |
++-------------+----------------------------------------------+------------+------------+-------+
+| gm          | small-signal transconductance (transfer)     | 1.080      | 0.168      | mS    |
++-------------+----------------------------------------------+------------+------------+-------+
+| beta        | square-law boost (transfer)                  | 26.8       | 22.6       | mA/V2 |
++-------------+----------------------------------------------+------------+------------+-------+
+| isrc, isnk  | largest sourced and sunk current (transfer)  | 466, 406   | 272, 227   | uA    |
++-------------+----------------------------------------------+------------+------------+-------+
+| rout        | output resistance, DC gain gm rout (loop)    | 4.57       | 28.8       | MOhm  |
++-------------+----------------------------------------------+------------+------------+-------+
+| cout        | output capacitance, crossover (loop)         | 7.38       | 7.74       | pF    |
++-------------+----------------------------------------------+------------+------------+-------+
+| fp2         | non-dominant pole, phase margin (loop)       | 31.8       | 4.08       | MHz   |
++-------------+----------------------------------------------+------------+------------+-------+
+| irel        | collapse rate of a large current (pulse)     | 107        | 57         | uA    |
++-------------+----------------------------------------------+------------+------------+-------+
+| ksrc, ksnk  | supply overhead per load ampere (step)       | 0.14, 1.23 | 0.05, 1.09 |       |
++-------------+----------------------------------------------+------------+------------+-------+
+| vos         | systematic input offset (transfer)           | 50         |            | uV    |
++-------------+----------------------------------------------+------------+------------+-------+
+
+8.2 Fitting and accuracy
+------------------------
+
+The model testbench (scripts/model_bench.tcl, the command bench ``model``
+of signoff/amidra.toml) runs at each corner. It simulates the extracted
+transistors in the idle, loop, step and small-step testbenches and in two
+open-loop testbenches with OUT held at 0.9 V: a sweep of the differential
+input (bench/transfer.spice) and a 250 mV pulse (bench/pulse.spice). gm and
+vos come from the zero crossing of the sweep, beta from a least-squares fit
+of the law to the sweep, rout from the DC gain and cout and fp2 from the
+model's own loop run, moved until crossover and phase margin match the
+transistors'. irel is fitted to the pulse and ksrc, ksnk to the current
+efficiency of each edge of the step. The model then runs the same step, and
+the testbench prints the difference in settling time (row model_settle, at
+most 15 %).
+
++----------+---------------------+----------------+-----------+-------------------+
+| Corner   | Transistors (ns)    | Model (ns)     | Error (%) | Phase margin      |
++==========+=====================+================+===========+===================+
+| tt       | 42.4                | 46.1           | 8.7       | 75.8 / 75.9 deg   |
++----------+---------------------+----------------+-----------+-------------------+
+| ss_cold  | 90.7                | 78.8           | 13.1      | 77.8 / 77.7 deg   |
++----------+---------------------+----------------+-----------+-------------------+
+| ss_hot   | 57.9                | 62.6           | 8.1       | 75.6 / 75.6 deg   |
++----------+---------------------+----------------+-----------+-------------------+
+| ff_hot   | 41.9                | 45.2           | 7.8       | 75.9 / 75.9 deg   |
++----------+---------------------+----------------+-----------+-------------------+
+
+The small-step overshoot (2 mV at 0.9 V) is under 0.1 % for both in the
+fast range. In the low-power range, which no row compares, the model's
+settling differs from the transistors' by 7.7 % at tt and by up to 40 % at
+ss_cold, and its small-step overshoot is about 1 % higher. The model does
+not carry noise, mismatch, temperature (it is fitted at each corner), the
+transient of a range change or the behaviour outside the signal range.
+
+8.3 Replay
+----------
+
+The replay (bench/replay.spice, generated by scripts/replay_deck.tcl) drives
+the model through 1000 input levels drawn from seed 7411, uniform over 0.75
+to 1.05 V. Each level is acquired for 300 ns after the preset switch has put
+the previous level on the sampling capacitor, and the sampled value is
+compared with the buffer output just before the switch closed. The model
+testbench prints the worst error (own row model_replay, at most 1 LSB). The
+model gave 0.0034 LSB (1 uV, ngspice's voltage tolerance) at every corner.
+
+``make replay`` runs the first 50 acquisitions of the same sequence on the
+extracted transistors and on the model fitted at tt (scripts/replay.toml).
+Its run of 2026-12-25 gave a largest difference of the sampled values of
+0.0051 LSB (target at most 0.5 LSB), and the transistors took 13.5 times
+as long as the model (47.2 s against 3.5 s for the 50 acquisitions).
+
+8.4 Compiling and using the model
+---------------------------------
+
+``make model`` compiles the model with OpenVAF into build/model/amidra.osdi.
+An ngspice deck loads it before the netlist is read and instantiates it
+through a subcircuit with the cell's pins:
+
+::
+
+  .control
+  pre_osdi build/model/amidra.osdi
+  .endc
+
+  .model amidra_model amidra_va iq_fast=104.7u gm_fast=1.08m ...
+  .subckt amidra VDD VSS IBIAS RNG INP INN OUT
+  NDUT VDD VSS IBIAS RNG INP INN OUT amidra_model
+  .ends amidra
+
+The model testbench writes the fitted card of each corner as model.spice in
+its run folder (build/signoff/amidra/spec/model/CORNER/), ready to include.
+
+9. Layout
+=========
+
+The whole buffer is drawn by layout/amidra.tcl in Magic from the PDK's device
+generators (doc/layout.rst). It is clean in Magic's and KLayout's DRC and
+matches its schematic in netgen's LVS. The areas are the sign-off's figures.
+
++-------------+---------------+------------+
+| Cell        | Size (um)     | Area (um2) |
++=============+===============+============+
+| amidra_bias | 57.5 x 30.0   | 1725       |
++-------------+---------------+------------+
+| amidra_core | 68.0 x 133.2  | 9098       |
++-------------+---------------+------------+
+| amidra      | 141.5 x 133.2 | 18888      |
++-------------+---------------+------------+
+
+.. figure:: amidra_layout.png
+
+   The top cell amidra (scripts/layout_png.py).
+
+10. Open items
+==============
+
+The stretch row ce_fast (current efficiency of the fast step, at least 0.8)
+is missed at 0.386, and three recorded attempts are in "Current efficiency of
+the fast step". Rows missed outside CI stand in signoff/pending with their
+figures.

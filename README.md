@@ -13,7 +13,9 @@ through two matched resistors. A large step drives the input pair far past
 its quiescent point, so the output current grows roughly with the square of
 the step while the quiescent current stays at a few Ib. The RNG pin selects a
 low-power range (Ib = 1.5 uA) for the time between conversions and a fast
-range (Ib = 12 uA) for acquisition.
+range (Ib = 12 uA) for acquisition. The datasheet is doc/datasheet.rst, and
+a continuous-time Verilog-A model (model/amidra.va) stands in for the
+transistors in system simulations.
 
 ## 1. Block diagram
 
@@ -51,9 +53,10 @@ The top cell has the following ports.
 
 The table below gives the worst figure of each row at each corner on the
 extracted layout, from the run of `signoff run signoff/amidra.toml` that
-`make test` made on this tree (2026-12-25), and beside it the worst figure over the corners on the schematic of
-the same sizes, from `signoff sim signoff/amidra.toml step loop fvf idle
-offset function headroom rload --schematic`. That schematic carries junction
+`make test` made on this tree (2026-12-25), and beside it the worst figure
+over the corners on the schematic of the same sizes, from `signoff sim
+signoff/amidra.toml step loop fvf idle offset function headroom rload noise
+--schematic`. That schematic carries junction
 areas but no wire loads, because the extraction replaced them. The corners
 are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high),
 ss_hot (1.6 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The rows from
@@ -75,7 +78,7 @@ settle_fast_1v45) gate nothing.
 | offset_lp            | at most 4     | mV   |    1.96 |         |         |         |      2.33 |
 | function_tt          | at most 1     | LSB  | 0.00034 |         |         |         |   0.00034 |
 | function             | at most 1     | LSB  | 0.00034 |  0.0017 | 0.00034 | 0.00034 |    0.0034 |
-| model_settle         | at most 15    | %    | pending | pending | pending | pending |   pending |
+| model_settle         | at most 15    | %    |     8.7 |    13.1 |     8.1 |     7.8 |           |
 | ce_fast              | at least 0.8  |      |   0.386 |         |         |         |     0.392 |
 | settle_fast_1v45     | at most 300   | ns   |   134.9 |   165.7 |   165.7 |   135.2 |     157.5 |
 | headroom_fast        | at least 50   | mV   |   110.3 |    60.7 |    57.6 |   153.6 |      61.8 |
@@ -92,6 +95,9 @@ settle_fast_1v45) gate nothing.
 | pm_fast_mismatch     | at least 55   | deg  |    66.4 |         |         |         |      67.1 |
 | pm_lp_mismatch       | at least 55   | deg  |    61.2 |         |         |         |      64.3 |
 | iq_fast_mismatch     | at most 130   | uA   |   110.3 |         |         |         |     119.7 |
+| noise_fast           | at most 88    | uV   |    59.6 |    46.4 |    67.5 |    67.4 |      75.1 |
+| noise_lp             | at most 88    | uV   |    57.1 |    42.2 |    65.4 |    68.4 |      78.5 |
+| model_replay         | at most 1     | LSB  |  0.0034 |  0.0034 |  0.0034 |  0.0034 |           |
 
 The offset rows are the sigma of 30 fixed-seed mismatch samples at tt, and the
 four rows ending in _mismatch hold every one of 30 samples at tt to the limit.
@@ -104,8 +110,25 @@ its own. The drawn low-power segments read about 6 % higher than the one-piece
 schematic resistor (a hand ngspice run at tt, 85.3 against 80.6 kOhm for
 R_lp), which the extracted loop and step rows include. For rac_fast and rac_lp
 the largest value of each corner is given. ce_fast misses and stands in
-signoff/pending with its three recorded attempts. model_settle has no model
-yet.
+signoff/pending with its three recorded attempts. model_settle compares the
+Verilog-A model, fitted at each corner to the extracted transistors, with
+those transistors on the fast step, and model_replay is the model's worst
+acquisition error over the 1000 levels of the replay. Both are model figures
+and have no schematic column. The noise rows integrate the output noise at
+the sampled node from 1 Hz to 10 GHz with the testbench's source resistor
+left out, and print the poly resistors' share of it (4.9 % at tt in the fast
+range).
+
+The model testbench (scripts/model_bench.tcl) fits the model at each corner
+from the extracted transistors' idle, loop, open-loop sweep and open-loop
+pulse runs, and then runs both through the step testbench. At tt it gave
+settling times of 42.4 ns (transistors) and 46.1 ns (model), phase margins of
+75.8 and 75.9 deg and small-step overshoots of 0 and 0.02 %. `make replay`
+(2026-12-25) ran the first 50 acquisitions of the replay on the extracted
+transistors and on the model fitted at tt: the sampled values differed by at
+most 0.0051 LSB (target at most 0.5 LSB), and the transistors took 13.5 times
+as long as the model (47.2 s against 3.5 s). The datasheet gives the model's
+equations, parameters and limits.
 
 The supply current is held at tt only, and its spread is given here for the
 datasheet. `signoff sim signoff/amidra.toml idle --corner
@@ -181,6 +204,14 @@ make lvs
 make pex
 ```
 
+the model, the replay on the transistors and the datasheet curves with
+
+```
+make model
+make replay
+make plots
+```
+
 and the whole sign-off, as CI runs it, with
 
 ```
@@ -210,8 +241,14 @@ up to date, runs the measurement tests, draws the layout, runs
 `signoff run signoff/amidra_drawn.toml` and `signoff run signoff/amidra.toml`
 whole and prints signoff/pending. `make mismatch` runs the mismatch samples
 that CI leaves out, `make ron` the switch on-resistance sweep and
-`make crossings` the crossings. `make model` stops with a message until the
-model exists.
+`make crossings` the crossings. `make model` compiles model/amidra.va with
+OpenVAF into build/model/amidra.osdi, for use outside the sign-off (the model
+testbench compiles its own copy in each run folder). `make replay` fits the
+model at tt and runs the first 50 acquisitions of the replay on it and on the
+extracted transistors (scripts/replay.toml), and writes
+build/replay/summary.txt. `make plots` runs scripts/plots.tcl, which
+simulates the extraction and the model and draws the datasheet's curves into
+doc/plots with gnuplot, and redraws doc/amidra_layout.png.
 
 ## 5. Tools
 
@@ -225,11 +262,14 @@ The project needs the following tools on PATH.
 | netgen  | LVS, run by signoff                                            |
 | klayout | DRC run by signoff, and the layout picture through $PYTHON_EXE |
 | sky130A | the PDK under PDK_ROOT, device models from libs.tech/combined   |
-| tclsh   | the deck generator, the sweeps and the garbled-input test (Tcl 8.6) |
+| openvaf | compiles the Verilog-A model (in the model testbench and `make model`) |
+| tclsh   | the deck generators, the sweeps, the model testbench, the plots and the garbled-input test (Tcl 8.6) |
+| gnuplot | the datasheet curves of `make plots` only (Debian's gnuplot-nox, not used by CI) |
 | make    | the targets above                                              |
 
 `.ci/run` installs make and Tcl from the Debian packages and expects signoff,
-ngspice, Magic, netgen, KLayout and the PDK where the machine provides them.
+ngspice, OpenVAF, Magic, netgen, KLayout and the PDK where the machine
+provides them.
 
 ## 6. Repository layout
 
@@ -238,42 +278,53 @@ The repository is organised as follows.
 | Path                     | Contents                                                   |
 |--------------------------|------------------------------------------------------------|
 | spice/                   | hand-written SPICE, one block a file, amidra.spice on top  |
+| model/amidra.va          | the Verilog-A model                                        |
 | layout/amidra.tcl        | the Magic script that draws the whole buffer               |
 | bench/                   | ngspice testbenches, SAR sampler and bootstrap, fixtures   |
 | bench/measure/           | measurement includes shared by testbenches and tests       |
-| scripts/                 | deck generator, sweeps, crossings.toml, mismatch.toml, layout picture |
+| scripts/                 | deck generators, sweeps, model testbench, plots, crossings.toml, mismatch.toml, replay.toml, layout picture |
 | tests/                   | measurement tests: measure.toml, cases/, garbled.tcl       |
 | tests/faults/            | planted faults, applied by signoff to a copy               |
 | signoff/amidra.toml      | sign-off of every row on the extraction, own rows, faults  |
 | signoff/amidra_drawn.toml | DRC, LVS and one row of the drawn cells, layout fault     |
 | signoff/amidra.limits.toml | locked copy of the specification's limits              |
 | signoff/pending          | every open row and part, with its reason                   |
-| doc/                     | design review, layout, design failure notes, layout picture |
+| doc/                     | datasheet, design review, layout, design failure notes, layout picture |
+| doc/plots/               | datasheet curves made by scripts/plots.tcl                 |
 | bench/bias.spice         | bias block alone, run by `signoff sim ... bias` and crossings |
 | .ci/run                  | CI entry point                                             |
 
-bench/function.spice is generated by scripts/function_deck.tcl and must not
-be edited by hand. The planted faults are tests/faults/crossed_fvf_joins.patch,
-which crosses the FVF joins of the top cell and is caught by the LVS of
-amidra, and tests/faults/swapped_range_lines.patch, which exchanges FAST and
-FAST_B between the bias block and the core in the netlist and the layout
-together and is caught by pm_fast.
+bench/function.spice is generated by scripts/function_deck.tcl and
+bench/replay.spice by scripts/replay_deck.tcl, and neither must be edited by
+hand. The planted faults are tests/faults/crossed_fvf_joins.patch, which
+crosses the FVF joins of the top cell and is caught by the LVS of amidra,
+tests/faults/swapped_range_lines.patch, which exchanges FAST and FAST_B
+between the bias block and the core in the netlist and the layout together
+and is caught by pm_fast, and tests/faults/master_strip_on_vbp.patch, which
+draws one strip of the bias mirror on VBP instead of the master leg, in the
+netlist and the layout together, so the low-power bias current (a parameter
+of the model) is a third high and iq_lp catches it.
 
 ## 7. Measurement tests
 
 The testbenches take their measurements from shared include files in
 bench/measure/ (settling, peak load current and current efficiency, loop
-margin, the Tian loop gain, the acquisition error and the smallest value over
-repeated windows). Current efficiency is the peak load current of each edge
+margin, the Tian loop gain, the acquisition error, the smallest value over
+repeated windows, the overshoot of a step, the replay error and the
+integrated noise with its parts). Current efficiency is the peak load current of each edge
 over the current that the VDD pin delivers at the instant of that peak.
 tests/measure.toml runs them on synthetic decks in tests/cases/ whose answers
 are known in closed form: exponential edges of 10 and 20 ns with load current
 peaks of 1 and 0.5 mA in both orders, where the VSS pin carries another
 current than VDD on the falling edge, a two-pole loop, a loop broken between a
 loaded driver and a loaded gate, two acquisitions with set errors in both
-orders, and two windows with set dips in both orders. tests/garbled.tcl feeds
-the same decks a missing edge, a missing load current or VDD current on the
-falling edge, a loop without crossover, and an acquisition or a window past
-the end of the run, and requires that no figure is printed. The headroom, load
+orders, two windows with set dips in both orders, a second-order step of
+damping 0.5 rising and falling, three replayed acquisitions with set errors
+in both orders, and resistors in series into 10 pF with a known split of the
+noise. tests/garbled.tcl feeds the same decks a missing edge, a missing load
+current or VDD current on the falling edge, a loop without crossover, an
+acquisition, a window, a step or a replayed read past the end of the run or
+missing, and noise decks with a generator or a group missing, and requires
+that no figure is printed. The headroom, load
 resistance and ripple figures are plain node differences and ngspice measures
 and have no test of their own.
