@@ -36,6 +36,22 @@ level shifter M5 lifts Y further than at ss_cold.
 
 M5 is 36/1 (six 6 um fingers), which gave 61.4 mV at that crossing and
 71.9 mV at ss_cold on the extraction (``signoff sim scripts/crossings.toml
-step``). The M7c headroom at ff, 85 C, 1.6 V is not mended. It needs a
-cascode bias that follows M7c over temperature, for example a replica of M7
-and M7c in amidra_bias, and stands in signoff/pending with its figure.
+step``).
+
+For M7c, the fast segment of the VBPC diode (casp_d_hi) became a short,
+narrow pfet_01v8 of 0.55/1.5 um in place of 4.8/8 um. Its V_SG falls with
+temperature and from ss to ff nearly as fast as that of M7c, so VBPC follows
+M7c and the split between M7 and M7c holds at 85 C. The large diode had also
+held VBPC steady while M7c and M8c kicked it on the rising edge, and a narrow
+diode alone cut boost_fast to 146.4 uA at the slow, low-passive crossing on
+the schematic. A 32 x 32 um MIM capacitor (about 2 pF) from VBPC to VDD,
+drawn over the bias block, now holds the line. On the schematic the change
+gave 82.5 mV at ff, 85 C, 1.6 V (58.2 mV before) and kept boost_fast at
+152.5 uA at the slow, low-passive crossing. On the extraction
+``signoff sim scripts/crossings.toml headroom --corner
+ff_hot_1v60,ss_hot,tt,ss_cold --samples 0`` gave 54.7 mV at that crossing,
+and ``signoff sim scripts/crossings.toml step --corner
+ss_cold,ss_cold_passive_low,tt --samples 0`` gave boost_fast 158.6 uA at
+ss_cold and 153.7 uA at the slow, low-passive crossing. The drawn M7c still
+sits about 28 mV lower than the schematic, so the margin at that crossing is
+thin.

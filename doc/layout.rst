@@ -28,10 +28,10 @@ signoff/amidra_drawn.toml).
      - Area (um2)
      - Contents
    * - amidra_bias
-     - 57.5 x 30.0
-     - 1725
+     - 57.5 x 32.4
+     - 1863
      - reference mirror, range segments and switches, source and cascode
-       lines, RNG inverters
+       lines, VBPC capacitor, RNG inverters
    * - amidra_core
      - 68.0 x 133.2
      - 9098
@@ -89,7 +89,9 @@ The matched groups are drawn as follows.
 
 C_out is a 54 x 54 um plate over the output stage and a 26 x 26 um plate over
 the load, whose section has no met3 or met4 of its own. The top plates are
-joined on met4.
+joined on met4. The 32 x 32 um VBPC capacitor lies over the whole bias block,
+centred on the mirror array, with its bottom plate on VDD. It stands 2.4 um
+above the block's VDD rail, into free space of the top cell.
 
 3. Top cell
 -----------

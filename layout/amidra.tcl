@@ -194,7 +194,7 @@ proc bias_mid {instance} {
 }
 
 proc draw_bias {} {
-    global placed
+    global placed core
 
     # ------------------------------------------------------------------------
     # Device cells
@@ -212,8 +212,9 @@ proc draw_bias {} {
     device bias_invn      $nfet {w 0.42 l 0.15       botc 0 guard 0} nfet
     device bias_stack     $pfet {w 8    l 1    nf 6  topc 0 guard 0} pfet
     device bias_casp_lo   $pfet {w 2.2  l 8          topc 0 guard 0} pfet
-    device bias_casp_hi   $pfet {w 4.8  l 8          topc 0 guard 0} pfet
+    device bias_casp_hi   $pfet {w 0.55 l 1.5        topc 0 guard 0} pfet
     device bias_invp      $pfet {w 1    l 0.15       topc 0 guard 0} pfet
+    device bias_casp_c    sky130_fd_pr__cap_mim_m3_1 {w 32 l 32} mimcap
 
     # A copy left on disk by an earlier build is cleared before drawing.
     load amidra_bias
@@ -448,7 +449,7 @@ proc draw_bias {} {
     bias_put bias_stack   stack_a   6.0   [expr {$ptop - 8}]
     bias_put bias_stack   stack_b   15.0  [expr {$ptop - 8}]
     bias_put bias_casp_lo casp_d_lo 24.0  [expr {$ptop - 2.2}]
-    bias_put bias_casp_hi casp_d_hi 33.5  [expr {$ptop - 4.8}]
+    bias_put bias_casp_hi casp_d_hi 33.5  [expr {$ptop - 0.55}]
 
     # n-well ring, tapped to VDD along its top
     lassign $well wx1 wy1 wx2 wy2
@@ -460,7 +461,7 @@ proc draw_bias {} {
     # sources up to the ring
     foreach {instance l k} {
         inv_b_p 0.15 1  inv_p 0.15 0  stack_a 1 3  stack_b 1 0  stack_b 1 1
-        casp_d_lo 8 1  casp_d_hi 8 0
+        casp_d_lo 8 1  casp_d_hi 1.5 0
     } {
         vwire m1 [strip $instance $l $k] $ptop $wy2 0.23
     }
@@ -533,8 +534,8 @@ proc draw_bias {} {
         VBP    [finger stack_a 1 2]       [list $pgate] \
         VBP    [finger stack_b 1 2]       [list $pgate] \
         VBPC   [expr {[finger casp_d_lo 8 0] - 3}] [list $lo_gate] \
-        VBPC   [expr {[finger casp_d_hi 8 0] - 3}] [list $hi_gate] \
-        CDSEG  [strip casp_d_hi 8 1]      [list [bias_mid casp_d_hi]] \
+        VBPC   [finger casp_d_hi 1.5 0]   [list $hi_gate] \
+        CDSEG  [strip casp_d_hi 1.5 1]    [list [bias_mid casp_d_hi]] \
         FAST   $gate_x                    [list $ngate] \
         CDSEG  $cdseg_x                   [list [bias_mid casp_sw]] \
     ]
@@ -574,6 +575,34 @@ proc draw_bias {} {
         rect m2 [expr {$column($net) - 0.13}] [expr {$port_y($net) - 0.15}] \
                 $width [expr {$port_y($net) + 0.15}]
     }
+
+    # ------------------------------------------------------------------------
+    # VBPC capacitor
+    # ------------------------------------------------------------------------
+
+    # The plate covers the block, centred on the mirror array, and stands
+    # 2.4 um above the VDD rail. It is flipped so that the contact strip of
+    # the bottom plate is on the left and the top plate leaves to the right on
+    # met4 for the VBPC port. A met3 tab takes the bottom plate to VDD.
+    set vbpc_x 55.5
+    lassign $core(bias_casp_c) cx1 cy1 cx2 cy2
+    set plate_x [expr {44.0 + $cx1}]
+    set plate_y [expr {0.2 - $cy1}]
+    box values 0 0 0 0
+    getcell bias_casp_c h child 0 0 parent [format %.3fum $plate_x] [format %.3fum $plate_y]
+    identify casp_c
+    set plate_left  [expr {$plate_x - $cx2}]
+    set plate_right [expr {$plate_x - $cx1}]
+
+    hwire m4 $port_y(VBPC) [expr {$plate_right - 1.0}] [expr {$vbpc_x + 0.17}] 1.0
+    via3 $vbpc_x $port_y(VBPC)
+    via2 $vbpc_x $port_y(VBPC)
+    rect m3 [expr {$vbpc_x - 0.3}] [expr {$port_y(VBPC) - 0.3}] \
+            [expr {$vbpc_x + 0.3}] [expr {$port_y(VBPC) + 0.3}]
+
+    set x [expr {$plate_left - 2.5}]
+    rect m3 [expr {$x - 0.17}] [expr {$height - 1.0}] [expr {$plate_left - 1.5}] $height
+    stack $x [expr {$height - 0.5}]
 
     # ------------------------------------------------------------------------
     # Rails and ports
