@@ -52,18 +52,7 @@ proc time_text {value} {
     return [format "%.3fu" $value]
 }
 
-proc step {points_name time from to} {
-    upvar $points_name points
-    global edge
-    lappend points [time_text $time] $from [time_text [expr {$time + $edge}]] $to
-}
-
-proc pulse {points_name start width high} {
-    upvar $points_name points
-    global edge
-    step points $start 0 $high
-    step points [expr {$start + $width}] $high 0
-}
+source scripts/pwl.tcl
 
 set input_points  [list 0 0.90]
 set preset_points [list 0 0.75]
@@ -94,18 +83,6 @@ set rng_points {}
 step rng_points $rng_rise_1 0 vdd
 step rng_points $rng_fall vdd 0
 step rng_points $rng_rise_2 0 vdd
-
-proc pwl_lines {name node points} {
-    set text "$name $node 0 pwl(\n"
-    foreach {time value} $points {
-        if {$value eq "vdd"} {
-            set value "{vdd}"
-        }
-        append text [format "+ %-10s %s\n" $time $value]
-    }
-    append text "+ )\n"
-    return $text
-}
 
 # ----------------------------------------------------------------------------
 # Deck

@@ -50,30 +50,7 @@ proc time_text {value} {
     return [format "%.0fn" $value]
 }
 
-proc step {points_name time from to} {
-    upvar $points_name points
-    global edge
-    lappend points [time_text $time] $from [time_text [expr {$time + $edge}]] $to
-}
-
-proc pulse {points_name start width high} {
-    upvar $points_name points
-    global edge
-    step points $start 0 $high
-    step points [expr {$start + $width}] $high 0
-}
-
-proc pwl_lines {name node points} {
-    set text "$name $node 0 pwl(\n"
-    foreach {time value} $points {
-        if {$value eq "vdd"} {
-            set value "{vdd}"
-        }
-        append text [format "+ %-10s %s\n" $time $value]
-    }
-    append text "+ )\n"
-    return $text
-}
+source scripts/pwl.tcl
 
 # The input moves to the next level as the preset switch puts the previous
 # level on the sampling capacitor, so the buffer settles unloaded and then
