@@ -21,9 +21,9 @@ a low-power range for the time between conversions.
 
 Features:
 
-* settles a full-scale 300 mV step on 10 pF to 0.1 % in 42 ns (tt) and at
-  most 91 ns over the corners, on the extracted layout
-* 105 uA quiescent current in the fast range and 13.4 uA in the low-power
+* settles a full-scale 300 mV step on 10 pF to 0.1 % in 45 ns (tt) and at
+  most 92 ns over the corners, on the extracted layout
+* 104 uA quiescent current in the fast range and 13.4 uA in the low-power
   range (tt)
 * 1.6 to 1.98 V supply, -40 to 85 C, 0.75 to 1.05 V signal range
 * 1 uA reference current, every bias derived from it
@@ -105,60 +105,61 @@ low).
 =============================
 
 The table gives the typical figure at tt and the least and greatest over the
-four corners and, where a row has them, the 30 fixed-seed mismatch samples
-at tt. Every figure comes from the extracted layout (extracted) in the
-``signoff run signoff/amidra.toml`` of ``make test`` named in section 5.1,
-unless it is marked schematic or model.
+four corners and, where a row has them, the 30 fixed-seed mismatch samples.
+Every figure comes from the extracted layout (extracted) in the runs named
+in section 5.1, unless it is marked schematic or model.
 
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Parameter                        | Conditions               | Min    | Typ    | Max    | Unit | Source    |
-+==================================+==========================+========+========+========+======+===========+
-| Settling to 0.1 %, fast range    | 0.75 to 1.05 V and back  | 37.5   | 42.4   | 90.7   | ns   | extracted |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Settling to 0.1 %, low-power     | 0.75 to 1.05 V and back  | 409    | 409    | 591    | ns   | extracted |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Settling, fast, VDD 1.45 V       | 0 and 70 C (stretch)     | 99.0   | 135    | 166    | ns   | extracted |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Quiescent current, fast range    | VDD pin, switch closed   | 87.1   | 104.7  | 115.9  | uA   | extracted |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Quiescent current, low-power     | VDD pin, switch closed   | 11.0   | 13.4   | 15.4   | uA   | extracted |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Open-loop DC gain, fast range    | OUT 0.75 to 1.05 V       | 70.2   | 73.9   | 75.9   | dB   | extracted |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Open-loop DC gain, low-power     | OUT 0.75 to 1.05 V       | 71.6   | 73.7   | 75.1   | dB   | extracted |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Unity-gain frequency, fast range | 10 pF, 0.9 V             | 7.8    | 9.4    | 9.4    | MHz  | extracted |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Phase margin, fast range         | 5 to 20 pF               | 66.4   | 75.8   | 84.2   | deg  | extracted |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Phase margin, low-power          | 5 to 20 pF               | 61.2   | 71.2   | 81.1   | deg  | extracted |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Phase margin, switch open        | C_out only, both ranges  | 51.1   | 52.3   | 59.9   | deg  | extracted |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| FVF loop phase margin            | each loop, both ranges   | 74.4   | 74.5   | 78.3   | deg  | extracted |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Input offset, sigma, fast range  | 30 samples at tt         |        | 2.10   |        | mV   | extracted |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Input offset, sigma, low-power   | 30 samples at tt         |        | 1.96   |        | mV   | extracted |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Peak load current, fast step     | worse edge               | 156.7  | 202.9  | 202.9  | uA   | extracted |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Current efficiency, fast step    | peak load over VDD pin   |        | 0.386  |        |      | extracted |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Output noise at the sampled node | 1 Hz to 10 GHz, fast     | 46.4   | 59.6   | 67.5   | uV   | extracted |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Output noise at the sampled node | 1 Hz to 10 GHz, low-power| 42.2   | 57.1   | 68.4   | uV   | extracted |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Acquisition error after 300 ns   | against 3 us, 5 levels   | 0.0003 | 0.0003 | 0.0017 | LSB  | extracted |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Drain headroom margin, fast      | OUT 0.75 and 1.05 V      | 57.6   | 110.3  | 193.8  | mV   | extracted |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Load resistance A to C, fast     | C within 50 mV           | 12.0   | 13.5   | 16.0   | kOhm | schematic |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Load resistance A to C, low-power| C within 50 mV           | 84.0   | 93.8   | 108.6  | kOhm | schematic |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
-| Model settling against transistor| fast range               | 7.8    | 8.7    | 13.1   | %    | model     |
-+----------------------------------+--------------------------+--------+--------+--------+------+-----------+
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Parameter                         | Conditions               | Min    | Typ    | Max     | Unit | Source    |
++===================================+==========================+========+========+=========+======+===========+
+| Settling to 0.1 %, fast range     | 0.75 to 1.05 V and back  | 39.8   | 45.3   | 91.5    | ns   | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Settling to 0.1 %, low-power      | 0.75 to 1.05 V and back  | 357.8  | 404.7  | 589.3   | ns   | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Settling, fast, VDD 1.45 V        | 0 and 70 C (stretch row) | 100.7  | 137.0  | 166.8   | ns   | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Quiescent current, fast range     | VDD pin, switch closed   | 87.0   | 104.4  | 115.3   | uA   | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Quiescent current, low-power      | VDD pin, switch closed   | 11.0   | 13.4   | 15.4    | uA   | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Open-loop DC gain, fast range     | OUT 0.75 to 1.05 V       | 70.9   | 73.9   | 75.9    | dB   | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Open-loop DC gain, low-power      | OUT 0.75 to 1.05 V       | 71.6   | 73.7   | 75.1    | dB   | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Unity-gain frequency, fast        | 10 pF, 0.9 V             | 7.75   | 9.28   | 9.28    | MHz  | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Unity-gain frequency, low-power   | 10 pF, 0.9 V             | 1.06   | 1.43   | 1.57    | MHz  | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Phase margin, fast range          | 5 to 20 pF               | 67.1   | 75.9   | 84.3    | deg  | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Phase margin, low-power           | 5 to 20 pF               | 61.7   | 71.2   | 81.1    | deg  | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Phase margin, switch open         | C_out only, both ranges  | 51.1   | 52.3   | 60.0    | deg  | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| FVF loop phase margin             | each loop, both ranges   | 74.5   | 74.5   | 78.3    | deg  | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Input offset sigma, fast range    | 30 samples, 3 corners    |        | 2.66   | 2.82    | mV   | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Input offset sigma, low-power     | 30 samples, 3 corners    |        | 2.52   | 2.69    | mV   | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Peak load current, fast step      | worse edge               | 158.6  | 204.2  | 204.2   | uA   | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Current efficiency, fast step     | peak load over VDD pin   |        | 0.380  |         |      | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Output noise, fast range          | 1 Hz to 10 GHz           | 46.3   | 59.2   | 67.3    | uV   | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Output noise, low-power           | 1 Hz to 10 GHz           | 42.2   | 57.1   | 68.4    | uV   | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Acquisition error at 300 ns       | against 3 us, 5 levels   | 0.0003 | 0.0007 | 0.0020  | LSB  | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Drain headroom margin, fast       | OUT 0.75 and 1.05 V      | 60.7   | 110.3  | 194.6   | mV   | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Load resistance A to C, fast      | C within 50 mV           | 12.0   | 13.5   | 16.0    | kOhm | schematic |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Load resistance A to C, low-power | C within 50 mV           | 84.0   | 93.8   | 108.6   | kOhm | schematic |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Model settling error              | fast range, each corner  | 3.3    | 7.9    | 11.9    | %    | model     |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
 
 Where a row spans several loads or levels, the typical figure is the one at
 10 pF and 0.9 V. The settling time is timed from the input edge to the last exit of the
@@ -177,12 +178,14 @@ is not drawn on its own.
 5.1 Runs
 --------
 
-The extracted figures come from ``make test`` (2026-12-25) unless noted.
-Supply-current spreads over the corners come from ``signoff sim
-signoff/amidra.toml idle --corner tt,ss_cold,ss_hot,ff_hot --samples 0`` and
-the unity-gain frequency from the model testbench's transistor runs. The
-noise figures at the four corners come from the noise rows of the same sign-off
-run.
+The figures come from the ``signoff run signoff/amidra.toml`` that
+``make test`` made in a clean clone on 2026-12-25, with these exceptions. The
+spread of the quiescent current, the unity-gain frequency and the typical
+gain at 0.9 V come from the model testbench's transistor runs in that same
+sign-off run. The low-power settling samples and the offset sigma at ss_cold
+and ff_hot come from ``make mismatch`` (2026-12-25). The load resistance rows
+are schematic figures of the same sign-off run, and the model row is the
+model testbench's.
 
 6. Typical performance curves
 =============================
@@ -281,28 +284,29 @@ current and ksnk times the sunk one, and the currents scale with the
 reference current at IBIAS. Cross, timer, transition, idtmod and absdelay are
 not used.
 
-The parameters below were fitted at tt by the model testbench.
+The parameters below were fitted at tt by the model testbench in the
+sign-off run of section 5.1.
 
 +-------------+----------------------------------------------+------------+------------+-------+
 | Parameter   | Meaning                                      | Fast       | Low-power  | Unit  |
 +=============+==============================================+============+============+=======+
-| iq          | quiescent supply current (idle testbench)    | 104.7      | 13.44      | uA    |
+| iq          | quiescent supply current (idle testbench)    | 104.4      | 13.44      | uA    |
 +-------------+----------------------------------------------+------------+------------+-------+
-| gm          | small-signal transconductance (transfer)     | 1.080      | 0.168      | mS    |
+| gm          | small-signal transconductance (transfer)     | 1.066      | 0.168      | mS    |
 +-------------+----------------------------------------------+------------+------------+-------+
-| beta        | square-law boost (transfer)                  | 26.8       | 22.6       | mA/V2 |
+| beta        | square-law boost (transfer)                  | 25.2       | 22.6       | mA/V2 |
 +-------------+----------------------------------------------+------------+------------+-------+
-| isrc, isnk  | largest sourced and sunk current (transfer)  | 466, 406   | 272, 227   | uA    |
+| isrc, isnk  | largest sourced and sunk current (transfer)  | 439, 402   | 272, 227   | uA    |
 +-------------+----------------------------------------------+------------+------------+-------+
-| rout        | output resistance, DC gain gm rout (loop)    | 4.57       | 28.8       | MOhm  |
+| rout        | output resistance, DC gain gm rout (loop)    | 4.63       | 28.8       | MOhm  |
 +-------------+----------------------------------------------+------------+------------+-------+
-| cout        | output capacitance, crossover (loop)         | 7.38       | 7.74       | pF    |
+| cout        | output capacitance, crossover (loop)         | 7.37       | 7.74       | pF    |
 +-------------+----------------------------------------------+------------+------------+-------+
-| fp2         | non-dominant pole, phase margin (loop)       | 31.8       | 4.08       | MHz   |
+| fp2         | non-dominant pole, phase margin (loop)       | 31.7       | 4.08       | MHz   |
 +-------------+----------------------------------------------+------------+------------+-------+
-| irel        | collapse rate of a large current (pulse)     | 107        | 57         | uA    |
+| irel        | collapse rate of a large current (pulse)     | 101        | 57         | uA    |
 +-------------+----------------------------------------------+------------+------------+-------+
-| ksrc, ksnk  | supply overhead per load ampere (step)       | 0.14, 1.23 | 0.05, 1.09 |       |
+| ksrc, ksnk  | supply overhead per load ampere (step)       | 0.15, 1.25 | 0.06, 1.08 |       |
 +-------------+----------------------------------------------+------------+------------+-------+
 | vos         | systematic input offset (transfer)           | 50         |            | uV    |
 +-------------+----------------------------------------------+------------+------------+-------+
@@ -321,23 +325,25 @@ model's own loop run, moved until crossover and phase margin match the
 transistors'. irel is fitted to the pulse and ksrc, ksnk to the current
 efficiency of each edge of the step. The model then runs the same step, and
 the testbench prints the difference in settling time (row model_settle, at
-most 15 %).
+most 15 %). The table gives the fast-range settling time of both in the
+sign-off run of section 5.1, with the phase margin of transistors and model
+at 10 pF and 0.9 V.
 
 +----------+---------------------+----------------+-----------+-------------------+
 | Corner   | Transistors (ns)    | Model (ns)     | Error (%) | Phase margin      |
 +==========+=====================+================+===========+===================+
-| tt       | 42.4                | 46.1           | 8.7       | 75.8 / 75.9 deg   |
+| tt       | 45.3                | 48.9           | 7.9       | 75.9 / 76.0 deg   |
 +----------+---------------------+----------------+-----------+-------------------+
-| ss_cold  | 90.7                | 78.8           | 13.1      | 77.8 / 77.7 deg   |
+| ss_cold  | 91.5                | 80.5           | 11.9      | 77.8 / 77.8 deg   |
 +----------+---------------------+----------------+-----------+-------------------+
-| ss_hot   | 57.9                | 62.6           | 8.1       | 75.6 / 75.6 deg   |
+| ss_hot   | 59.2                | 64.0           | 8.0       | 75.7 / 75.7 deg   |
 +----------+---------------------+----------------+-----------+-------------------+
-| ff_hot   | 41.9                | 45.2           | 7.8       | 75.9 / 75.9 deg   |
+| ff_hot   | 46.5                | 48.1           | 3.3       | 76.1 / 76.1 deg   |
 +----------+---------------------+----------------+-----------+-------------------+
 
 The small-step overshoot (2 mV at 0.9 V) is under 0.1 % for both in the
 fast range. In the low-power range, which no row compares, the model's
-settling differs from the transistors' by 7.7 % at tt and by up to 40 % at
+settling differs from the transistors' by 7.0 % at tt and by up to 40 % at
 ss_cold, and its small-step overshoot is about 1 % higher. The model does
 not carry noise, mismatch, temperature (it is fitted at each corner), the
 transient of a range change or the behaviour outside the signal range.
@@ -372,7 +378,7 @@ through a subcircuit with the cell's pins:
   pre_osdi build/model/amidra.osdi
   .endc
 
-  .model amidra_model amidra_va iq_fast=104.7u gm_fast=1.08m ...
+  .model amidra_model amidra_va iq_fast=104.4u gm_fast=1.066m ...
   .subckt amidra VDD VSS IBIAS RNG INP INN OUT
   NDUT VDD VSS IBIAS RNG INP INN OUT amidra_model
   .ends amidra
@@ -390,7 +396,7 @@ matches its schematic in netgen's LVS. The areas are the sign-off's figures.
 +-------------+---------------+------------+
 | Cell        | Size (um)     | Area (um2) |
 +=============+===============+============+
-| amidra_bias | 57.5 x 30.0   | 1725       |
+| amidra_bias | 57.5 x 32.4   | 1863       |
 +-------------+---------------+------------+
 | amidra_core | 68.0 x 133.2  | 9098       |
 +-------------+---------------+------------+
@@ -405,6 +411,8 @@ matches its schematic in netgen's LVS. The areas are the sign-off's figures.
 ==============
 
 The stretch row ce_fast (current efficiency of the fast step, at least 0.8)
-is missed at 0.386, and three recorded attempts are in "Current efficiency of
-the fast step". Rows missed outside CI stand in signoff/pending with their
-figures.
+is missed at 0.380, and three recorded attempts are in "Current efficiency of
+the fast step". It gates nothing and stands in signoff/pending with that
+figure. Every other row is met at the four corners in CI and at the four
+crossings of ``make crossings`` (2026-12-25). Antenna and density rules are
+not run, because the sign-off does not run them for this kit.

@@ -54,4 +54,11 @@ and ``signoff sim scripts/crossings.toml step --corner
 ss_cold,ss_cold_passive_low,tt --samples 0`` gave boost_fast 158.6 uA at
 ss_cold and 153.7 uA at the slow, low-passive crossing. The drawn M7c still
 sits about 28 mV lower than the schematic, so the margin at that crossing is
-thin.
+thin. The next ``make crossings`` met every row at the four crossings, with
+headroom_fast at 54.7 mV and headroom_lp at 50.8 mV at ff, 85 C, 1.6 V.
+
+In the sign-off run that followed, the offset sigma of the 30 samples at tt
+was 2.66 mV in the fast range and 2.52 mV in the low-power range, against
+2.10 and 1.96 mV before, inside the 4 mV limit. The narrow diode has a
+threshold sigma of about 6.5 mV, but the low-power range does not use it,
+and the added devices also change the fixed-seed draws of every device.

@@ -48,3 +48,17 @@ ngspice-45 under ngbehavior=hsa, which the sign-off's init file sets, spent
 about 110 s on a model step whose .control block ended in a blank line, and
 0.7 s on the same deck without it. The model testbench drops blank lines
 before .endc in every deck that it writes.
+
+5. Time step at rest
+--------------------
+
+With the model card fitted at tt after the VBPC change, the model's replay
+took 264 s in CI against 49 to 51 s at the other corners, and 242 s for 50
+acquisitions in ``make replay``, longer than the 41 s of the extracted
+transistors. In the first microsecond of the replay, with the buffer at
+rest, ngspice took about 17000 time points per 100 ns. The split of the
+output current into its sourced and sunk halves was rounded over only 1 nA,
+and the test for a falling current used plain absolute values, so their
+corners sat at the rest current. A small change of irel, vos or rout made
+the stall go away, which marks it as numerical. Both are now rounded over
+0.1 uA, and the same 100 ns at rest takes under 100 time points.

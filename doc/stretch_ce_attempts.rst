@@ -7,8 +7,9 @@ Current efficiency of the fast step
 
 The stretch row ce_fast asks for a peak load current of at least 0.8 of the
 VDD pin current at that instant, at tt. After the cascode repair the buffer
-gave 0.43 on the schematic, and the final drawn buffer gives 0.386 on its
-extraction, both the worse edge from ``make test``. The three attempts below
+gave 0.43 on the schematic, and the drawn buffer gave 0.386 on its
+extraction, both the worse edge from ``make test``. The VBPC hold capacitor
+added later for the M7c headroom took the extracted figure to 0.380. The three attempts below
 did not reach 0.8 without breaking a row that is met, so the row stays on the
 pending list with its best figure.
 

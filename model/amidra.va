@@ -107,16 +107,19 @@ module amidra_va(vdd, vss, ibias, rng, inp, inn, out);
         vdiff   = V(drive);
         target  = law(V(inp, inn) - vos, gm, beta, isrc, isnk);
         ilag    = law(vdiff, gm, beta, isrc, isnk);
-        falling = 0.5 * (1.0 + tanh((abs(ilag) - abs(target)) / 5e-6));
+        falling = 0.5 * (1.0 + tanh((sqrt(ilag * ilag + 1e-14) - sqrt(target * target + 1e-14)) / 5e-6));
         excess  = falling * sqrt(ilag * ilag + 1e-12) / irel;
         I(drive) <+ (V(drive) - (V(inp, inn) - vos)) * (1.0 + excess);
         I(drive) <+ tau2 * ddt(V(drive));
 
         // Split into source and sink halves
-        // each half fades out within vrail of its rail
-        isource = 0.5 * (ilag + sqrt(ilag * ilag + 1e-18))
+        // Each half fades out within vrail of its rail. The split and the
+        // test for a falling current are rounded over 0.1 uA, because with
+        // a 1 nA corner at zero current one fitted card held the time step
+        // near 6 ps while the buffer sat at rest.
+        isource = 0.5 * (ilag + sqrt(ilag * ilag + 1e-14))
                   * tanh(max(V(vdd, out), 0.0) / vrail);
-        isink   = 0.5 * (sqrt(ilag * ilag + 1e-18) - ilag)
+        isink   = 0.5 * (sqrt(ilag * ilag + 1e-14) - ilag)
                   * tanh(max(V(out, vss), 0.0) / vrail);
 
         // Output node

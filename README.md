@@ -56,7 +56,8 @@ extracted layout, from the run of `signoff run signoff/amidra.toml` that
 `make test` made on this tree (2026-12-25), and beside it the worst figure
 over the corners on the schematic of the same sizes, from `signoff sim
 signoff/amidra.toml step loop fvf idle offset function headroom rload noise
---schematic`. That schematic carries junction
+--corner tt,ss_cold,ss_hot,ff_hot --schematic` (for the rows held at tt
+only, its tt figure). That schematic carries junction
 areas but no wire loads, because the extraction replaced them. The corners
 are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high),
 ss_hot (1.6 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The rows from
@@ -65,37 +66,37 @@ settle_fast_1v45) gate nothing.
 
 | Row                  | Limit         | Unit | tt      | ss_cold | ss_hot  | ff_hot  | schematic |
 |----------------------|---------------|------|--------:|--------:|--------:|--------:|----------:|
-| settle_fast          | at most 300   | ns   |    42.4 |    90.7 |    57.9 |    41.9 |      78.8 |
-| settle_lp            | at most 2500  | ns   |   409.0 |   537.8 |   591.3 |   434.8 |     484.8 |
-| iq_fast              | at most 130   | uA   |   104.7 |         |         |         |     110.1 |
+| settle_fast          | at most 300   | ns   |    45.3 |    91.5 |    59.2 |    46.5 |      79.5 |
+| settle_lp            | at most 2500  | ns   |   404.7 |   539.5 |   589.3 |   433.8 |     483.6 |
+| iq_fast              | at most 130   | uA   |   104.4 |         |         |         |     109.7 |
 | iq_lp                | at most 16    | uA   |    13.4 |         |         |         |      14.1 |
-| pm_fast              | at least 55   | deg  |    68.7 |    71.3 |    67.9 |    69.3 |      69.7 |
+| pm_fast              | at least 55   | deg  |    68.9 |    71.4 |    67.9 |    69.5 |      69.8 |
 | pm_lp                | at least 55   | deg  |    64.4 |    69.6 |    62.8 |    63.0 |      66.2 |
-| gain_fast            | at least 46   | dB   |    73.4 |    74.5 |    70.2 |    70.9 |      69.1 |
+| gain_fast            | at least 46   | dB   |    73.4 |    74.6 |    70.9 |    70.9 |      69.2 |
 | gain_lp              | at least 46   | dB   |    73.3 |    73.8 |    72.1 |    71.6 |      69.7 |
-| fvf_pm               | at least 45   | deg  |    74.5 |    75.9 |    74.7 |    74.4 |      74.3 |
-| offset_fast          | at most 4     | mV   |    2.10 |         |         |         |      2.41 |
-| offset_lp            | at most 4     | mV   |    1.96 |         |         |         |      2.33 |
-| function_tt          | at most 1     | LSB  | 0.00034 |         |         |         |   0.00034 |
-| function             | at most 1     | LSB  | 0.00034 |  0.0017 | 0.00034 | 0.00034 |    0.0034 |
-| model_settle         | at most 15    | %    |     8.7 |    13.1 |     8.1 |     7.8 |           |
-| ce_fast              | at least 0.8  |      |   0.386 |         |         |         |     0.392 |
-| settle_fast_1v45     | at most 300   | ns   |   134.9 |   165.7 |   165.7 |   135.2 |     157.5 |
-| headroom_fast        | at least 50   | mV   |   110.3 |    60.7 |    57.6 |   153.6 |      61.8 |
+| fvf_pm               | at least 45   | deg  |    74.5 |    75.9 |    74.7 |    74.5 |      74.3 |
+| offset_fast          | at most 4     | mV   |    2.66 |         |         |         |      1.87 |
+| offset_lp            | at most 4     | mV   |    2.52 |         |         |         |      1.72 |
+| function_tt          | at most 1     | LSB  | 0.00068 |         |         |         |   0.00034 |
+| function             | at most 1     | LSB  | 0.00068 |  0.0020 | 0.00034 | 0.00034 |    0.0034 |
+| model_settle         | at most 15    | %    |     7.9 |    11.9 |     8.0 |     3.3 |           |
+| ce_fast              | at least 0.8  |      |   0.380 |         |         |         |     0.395 |
+| settle_fast_1v45     | at most 300   | ns   |   137.0 |   166.8 |   166.8 |   138.8 |     158.5 |
+| headroom_fast        | at least 50   | mV   |   110.3 |    60.7 |    68.8 |   153.6 |      61.8 |
 | headroom_lp          | at least 50   | mV   |   138.2 |   114.5 |    73.4 |    98.3 |      93.8 |
 | rac_fast             | 10 to 20      | kOhm |    13.5 |    14.5 |    16.0 |    12.0 |      16.0 |
 | rac_lp               | 75 to 135     | kOhm |    93.8 |   102.2 |   108.6 |    84.0 |     108.6 |
 | switch_share         | at most 5     | %    |    2.03 |   0.618 |    4.45 |    1.17 |      4.33 |
-| pm_open              | at least 45   | deg  |    52.3 |    58.2 |    51.1 |    51.1 |      55.2 |
-| function_follow      | at most 10    | mV   |   0.081 |   0.062 |   0.084 |   0.120 |     0.140 |
-| lp_ripple            | at most 0.293 | mV   |       0 |       0 |       0 |       0 |         0 |
-| boost_fast           | at least 150  | uA   |   202.9 |   156.7 |   169.8 |   198.5 |     154.5 |
-| source_headroom_fast | at least 50   | mV   |   400.6 |    71.9 |   237.2 |   716.2 |      91.4 |
-| settle_fast_mismatch | at most 300   | ns   |    58.4 |         |         |         |      55.2 |
-| pm_fast_mismatch     | at least 55   | deg  |    66.4 |         |         |         |      67.1 |
-| pm_lp_mismatch       | at least 55   | deg  |    61.2 |         |         |         |      64.3 |
-| iq_fast_mismatch     | at most 130   | uA   |   110.3 |         |         |         |     119.7 |
-| noise_fast           | at most 88    | uV   |    59.6 |    46.4 |    67.5 |    67.4 |      75.1 |
+| pm_open              | at least 45   | deg  |    52.3 |    58.3 |    51.1 |    51.1 |      55.2 |
+| function_follow      | at most 10    | mV   |   0.081 |   0.062 |   0.083 |   0.121 |     0.141 |
+| lp_ripple            | at most 0.293 | mV   |   0.001 |   0.001 |   0.003 |   0.001 |     0.002 |
+| boost_fast           | at least 150  | uA   |   204.2 |   158.6 |   171.4 |   197.2 |     156.1 |
+| source_headroom_fast | at least 50   | mV   |   400.4 |    71.8 |   236.9 |   715.4 |      91.6 |
+| settle_fast_mismatch | at most 300   | ns   |    75.2 |         |         |         |      59.5 |
+| pm_fast_mismatch     | at least 55   | deg  |    67.1 |         |         |         |      68.0 |
+| pm_lp_mismatch       | at least 55   | deg  |    61.7 |         |         |         |      65.6 |
+| iq_fast_mismatch     | at most 130   | uA   |   110.1 |         |         |         |     116.1 |
+| noise_fast           | at most 88    | uV   |    59.2 |    46.3 |    67.3 |    66.8 |      74.2 |
 | noise_lp             | at most 88    | uV   |    57.1 |    42.2 |    65.4 |    68.4 |      78.5 |
 | model_replay         | at most 1     | LSB  |  0.0034 |  0.0034 |  0.0034 |  0.0034 |           |
 
@@ -121,29 +122,29 @@ range).
 
 The model testbench (scripts/model_bench.tcl) fits the model at each corner
 from the extracted transistors' idle, loop, open-loop sweep and open-loop
-pulse runs, and then runs both through the step testbench. At tt it gave
-settling times of 42.4 ns (transistors) and 46.1 ns (model), phase margins of
-75.8 and 75.9 deg and small-step overshoots of 0 and 0.02 %. `make replay`
-(2026-12-25) ran the first 50 acquisitions of the replay on the extracted
+pulse runs, and then runs both through the step testbench. In the sign-off
+run above it gave at tt settling times of 45.3 ns (transistors) and 48.9 ns
+(model), phase margins of 75.9 and 76.0 deg and small-step overshoots of 0
+and 0.015 %. `make replay` (2026-12-25) ran the first 50 acquisitions of the replay on the extracted
 transistors and on the model fitted at tt: the sampled values differed by at
 most 0.0051 LSB (target at most 0.5 LSB), and the transistors took 13.5 times
 as long as the model (47.2 s against 3.5 s). The datasheet gives the model's
 equations, parameters and limits.
 
 The supply current is held at tt only, and its spread is given here for the
-datasheet. `signoff sim signoff/amidra.toml idle --corner
-tt,ss_cold,ss_hot,ff_hot --samples 0` on the extraction gave 87.1 to 115.9 uA
-in the fast range and 11.0 to 15.4 uA in the low-power range over the four
-corners (ss_cold lowest, ff_hot highest), and the 30 mismatch samples of
-iq_fast_mismatch ran from 100.1 to 110.3 uA at tt. `make mismatch`
+datasheet. The model testbench's idle runs of the extraction in the same
+sign-off run gave 87.0 to 115.3 uA in the fast range and 11.0 to 15.4 uA in
+the low-power range over the four corners (ss_cold lowest, ff_hot highest),
+and the 30 mismatch samples of iq_fast_mismatch ran from 96.9 to 110.1 uA at
+tt. `make mismatch`
 (2026-12-25, on the extraction) gave these figures outside CI.
 
 | Row                | Figure                                   | Limit        |
 |--------------------|------------------------------------------|--------------|
-| settle_lp_mismatch | 347.0 to 468.9 ns over 30 samples, tt    | at most 2500 |
-| iq_lp_mismatch     | 12.67 to 14.35 uA over 30 samples, tt    | at most 16   |
-| offset_fast        | sigma 2.25 mV at ss_cold, 2.05 at ff_hot | at most 4    |
-| offset_lp          | sigma 2.10 mV at ss_cold, 1.94 at ff_hot | at most 4    |
+| settle_lp_mismatch | 357.8 to 560.7 ns over 30 samples, tt    | at most 2500 |
+| iq_lp_mismatch     | 12.29 to 14.43 uA over 30 samples, tt    | at most 16   |
+| offset_fast        | sigma 2.82 mV at ss_cold, 2.57 at ff_hot | at most 4    |
+| offset_lp          | sigma 2.69 mV at ss_cold, 2.47 at ff_hot | at most 4    |
 
 The sampling switch of the testbench holds at most 500 Ohm over 0.75 to
 1.05 V. `make ron` printed a worst case of 197 Ohm (ss at 1.45 V and 70 C)
@@ -159,14 +160,14 @@ run above it was 1.72 V at tt, 1.56 V at ss_cold, 1.54 V at ss_hot and
 step and function) at four crossings outside CI: ss at -40 C and 1.98 V, ff at
 85 C and 1.6 V, and slow transistors with low passives (ss, -40 C, 1.6 V) and
 fast transistors with high passives (ff, 85 C, 1.98 V). Its last run
-(2026-12-25, on the extraction) met every row except one own row and the
-stretch row ce_fast (0.37 to 0.40), and printed "1 rows missed". headroom_fast
-gave 30.2 mV against 50 at ff, 85 C, 1.6 V with OUT at 1.05 V, where M7c is
-left about 130 mV, and it stands in signoff/pending (see "Headroom misses at
-the crossings" in doc/). The tightest met figures were headroom_lp at 50.8 mV
-(ff, 85 C, 1.6 V), boost_fast at 151.5 uA (slow transistors, low passives),
-pm_lp_mismatch at 56.9 deg and pm_open at 47.9 deg (fast transistors, high
-passives), and rac_lp at 76.5 kOhm (slow transistors, low passives).
+(2026-12-25, on the extraction) met every row and printed "0 rows missed"
+(the stretch row ce_fast gave 0.37 to 0.40 and is not counted). The tightest
+figures were headroom_fast at 54.7 mV and headroom_lp at 50.8 mV (ff, 85 C,
+1.6 V, OUT 1.05 V), boost_fast at 153.6 uA (slow transistors, low passives),
+and pm_lp_mismatch at 57.4 deg and pm_open at 47.9 deg (fast transistors,
+high passives). An earlier run gave 30.2 mV for headroom_fast at ff, 85 C,
+1.6 V, which the VBPC change of "Headroom misses at the crossings" in doc/
+mended.
 
 ## 3. Layout
 
@@ -178,7 +179,7 @@ the same `make test`.
 
 | Cell        | Size (um)     | Area (um2) |
 |-------------|---------------|-----------:|
-| amidra_bias | 57.5 x 30.0   | 1725       |
+| amidra_bias | 57.5 x 32.4   | 1863       |
 | amidra_core | 68.0 x 133.2  | 9098       |
 | amidra      | 141.5 x 133.2 | 18888      |
 
@@ -219,9 +220,9 @@ make test
 ```
 
 `.ci/run` on a clean clone with an empty HOME ran `make test` whole in
-4 min 17 s on 8 cores (2026-12-25), ending SIGNOFF PASS for the measurement
-tests and the drawn cells and SIGNOFF OPEN for signoff/amidra.toml, whose only
-failure is the pending model_settle.
+7 min 50 s on 8 cores (2026-12-25), ending SIGNOFF PASS for the measurement
+tests, for the drawn cells and for signoff/amidra.toml (31 of 31 rows, both
+faults caught).
 
 `make sim` runs the step testbench through `signoff sim` (defaults tt, 27 C,
 1.8 V, fast) and prints the step testbench's own figures for that point:
