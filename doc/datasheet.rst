@@ -362,8 +362,8 @@ model gave 0.0034 LSB (1 uV, ngspice's voltage tolerance) at every corner.
 ``make replay`` runs the first 50 acquisitions of the same sequence on the
 extracted transistors and on the model fitted at tt (scripts/replay.toml).
 Its run of 2026-12-25 gave a largest difference of the sampled values of
-0.0051 LSB (target at most 0.5 LSB), and the transistors took 13.5 times
-as long as the model (47.2 s against 3.5 s for the 50 acquisitions).
+0.0051 LSB (target at most 0.5 LSB), and the transistors took 12.7 times
+as long as the model (37.5 s against 3.0 s for the 50 acquisitions).
 
 8.4 Compiling and using the model
 ---------------------------------

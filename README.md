@@ -127,8 +127,8 @@ run above it gave at tt settling times of 45.3 ns (transistors) and 48.9 ns
 (model), phase margins of 75.9 and 76.0 deg and small-step overshoots of 0
 and 0.015 %. `make replay` (2026-12-25) ran the first 50 acquisitions of the replay on the extracted
 transistors and on the model fitted at tt: the sampled values differed by at
-most 0.0051 LSB (target at most 0.5 LSB), and the transistors took 13.5 times
-as long as the model (47.2 s against 3.5 s). The datasheet gives the model's
+most 0.0051 LSB (target at most 0.5 LSB), and the transistors took 12.7 times
+as long as the model (37.5 s against 3.0 s). The datasheet gives the model's
 equations, parameters and limits.
 
 The supply current is held at tt only, and its spread is given here for the
