@@ -306,7 +306,7 @@ sign-off run of section 5.1.
 +-------------+----------------------------------------------+------------+------------+-------+
 | irel        | collapse rate of a large current (pulse)     | 101        | 57         | uA    |
 +-------------+----------------------------------------------+------------+------------+-------+
-| ksrc, ksnk  | supply overhead per load ampere (step)       | 0.15, 1.25 | 0.06, 1.08 |       |
+| ksrc, ksnk  | supply overhead per load ampere (step)       | 0.16, 1.25 | 0.06, 1.08 |       |
 +-------------+----------------------------------------------+------------+------------+-------+
 | vos         | systematic input offset (transfer)           | 50         |            | uV    |
 +-------------+----------------------------------------------+------------+------------+-------+
@@ -334,7 +334,7 @@ at 10 pF and 0.9 V.
 +==========+=====================+================+===========+===================+
 | tt       | 45.3                | 48.9           | 7.9       | 75.9 / 76.0 deg   |
 +----------+---------------------+----------------+-----------+-------------------+
-| ss_cold  | 91.5                | 80.5           | 11.9      | 77.8 / 77.8 deg   |
+| ss_cold  | 91.5                | 80.6           | 11.9      | 77.8 / 77.8 deg   |
 +----------+---------------------+----------------+-----------+-------------------+
 | ss_hot   | 59.2                | 64.0           | 8.0       | 75.7 / 75.7 deg   |
 +----------+---------------------+----------------+-----------+-------------------+
@@ -343,7 +343,7 @@ at 10 pF and 0.9 V.
 
 The small-step overshoot (2 mV at 0.9 V) is under 0.1 % for both in the
 fast range. In the low-power range, which no row compares, the model's
-settling differs from the transistors' by 7.0 % at tt and by up to 40 % at
+settling differs from the transistors' by 6.7 % at tt and by up to 40 % at
 ss_cold, and its small-step overshoot is about 1 % higher. The model does
 not carry noise, mismatch, temperature (it is fitted at each corner), the
 transient of a range change or the behaviour outside the signal range.

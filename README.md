@@ -220,7 +220,7 @@ make test
 ```
 
 `.ci/run` on a clean clone with an empty HOME ran `make test` whole in
-7 min 50 s on 8 cores (2026-12-25), ending SIGNOFF PASS for the measurement
+5 min 8 s on 8 cores (2026-12-25), ending SIGNOFF PASS for the measurement
 tests, for the drawn cells and for signoff/amidra.toml (31 of 31 rows, both
 faults caught).
 
