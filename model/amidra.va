@@ -55,7 +55,7 @@ module amidra_va(vdd, vss, ibias, rng, inp, inn, out);
 
     real sel, scale, supply;
     real iq, gm, beta, isrc, isnk, rout, cout, tau2, irel, ksrc, ksnk;
-    real vdiff, ilag, falling, isource, isink;
+    real vin, ilag, imag, falling, isource, isink;
     real target, excess;
 
     // ------------------------------------------------------------------------
@@ -104,12 +104,13 @@ module amidra_va(vdd, vss, ibias, rng, inp, inn, out);
         // current collapses faster than it builds up, so while the drive
         // carries more current than its target the pole rises by that
         // current over irel.
-        vdiff   = V(drive);
-        target  = law(V(inp, inn) - vos, gm, beta, isrc, isnk);
-        ilag    = law(vdiff, gm, beta, isrc, isnk);
-        falling = 0.5 * (1.0 + tanh((sqrt(ilag * ilag + 1e-14) - sqrt(target * target + 1e-14)) / 5e-6));
+        vin     = V(inp, inn) - vos;
+        target  = law(vin, gm, beta, isrc, isnk);
+        ilag    = law(V(drive), gm, beta, isrc, isnk);
+        imag    = sqrt(ilag * ilag + 1e-14);
+        falling = 0.5 * (1.0 + tanh((imag - sqrt(target * target + 1e-14)) / 5e-6));
         excess  = falling * sqrt(ilag * ilag + 1e-12) / irel;
-        I(drive) <+ (V(drive) - (V(inp, inn) - vos)) * (1.0 + excess);
+        I(drive) <+ (V(drive) - vin) * (1.0 + excess);
         I(drive) <+ tau2 * ddt(V(drive));
 
         // Split into source and sink halves
@@ -117,10 +118,8 @@ module amidra_va(vdd, vss, ibias, rng, inp, inn, out);
         // test for a falling current are rounded over 0.1 uA, because with
         // a 1 nA corner at zero current one fitted card held the time step
         // near 6 ps while the buffer sat at rest.
-        isource = 0.5 * (ilag + sqrt(ilag * ilag + 1e-14))
-                  * tanh(max(V(vdd, out), 0.0) / vrail);
-        isink   = 0.5 * (sqrt(ilag * ilag + 1e-14) - ilag)
-                  * tanh(max(V(out, vss), 0.0) / vrail);
+        isource = 0.5 * (imag + ilag) * tanh(max(V(vdd, out), 0.0) / vrail);
+        isink   = 0.5 * (imag - ilag) * tanh(max(V(out, vss), 0.0) / vrail);
 
         // Output node
         // rout against mid-supply sets the DC gain gm * rout

@@ -40,6 +40,8 @@ set vcm           0.9
 set fit_rounds    8
 set ugf_tolerance 0.01
 set pm_tolerance  0.3
+set lsb_volt      [expr {0.3 / 1024}]
+set pi            3.141592653589793
 
 # ----------------------------------------------------------------------------
 # Decks and runs
@@ -90,7 +92,7 @@ proc expand {source cells} {
 }
 
 proc write_deck {name source kind parameters {control {}} {drop_from {}}} {
-    global header netlist dir
+    global netlist dir
     set cells [expr {$kind eq "model" ? "$dir/model.spice" : $netlist}]
     set out {}
     set dropping 0
@@ -246,7 +248,8 @@ proc law {vd gm beta isrc isnk} {
     return [expr {$isnk * tanh($raw / $isnk)}]
 }
 
-# rows of {vd_mV iout_uA}; returns vos, gm, beta, isrc and isnk in SI units
+# rows of {vd_mV iout_uA}; returns vos, gm, beta, isrc, isnk and the rms
+# error of the fit in SI units
 proc fit_law {rows} {
     set count [llength $rows]
     set crossing ""
@@ -345,7 +348,7 @@ dict for {range level} $ranges {
     lassign [fit_law [read_columns $dir/transfer_tr_$range.txt]] vos gm beta isrc isnk rms
     set gain [expr {pow(10, [dict get $transistor($range,loop) gain_db] / 20.0)}]
     set ugf  [expr {[dict get $transistor($range,loop) ugf_mhz] * 1e6}]
-    set ctotal [expr {$gm / (2 * 3.141592653589793 * $ugf)}]
+    set ctotal [expr {$gm / (2 * $pi * $ugf)}]
     dict set model $range iq   [expr {[dict get $transistor($range,idle) iq_ua] * 1e-6}]
     dict set model $range gm   $gm
     dict set model $range beta $beta
@@ -369,7 +372,6 @@ dict set model vos $fit_vos(fast)
 
 # C_out sets the crossover and the second pole the phase margin; both are
 # moved until the model's own loop run matches the transistors.
-set pi 3.141592653589793
 dict for {range level} $ranges {
     set ugf_target [expr {[dict get $transistor($range,loop) ugf_mhz] * 1e6}]
     set pm_target  [dict get $transistor($range,loop) pm_deg]
@@ -417,29 +419,28 @@ proc pulse_error {range level irel} {
     return [curve_rms $transistor_pulse($range) [read_columns $dir/pulse_model_$range.txt]]
 }
 
+# the first of the candidates {base * 2^(exponent / divisor)} with the least
+# error, as {irel error}
+proc search_irel {range level base exponents divisor} {
+    set best ""
+    foreach exponent $exponents {
+        set irel [expr {$base * pow(2.0, double($exponent) / $divisor)}]
+        set error [pulse_error $range $level $irel]
+        if {$best eq "" || $error < [lindex $best 1]} {
+            set best [list $irel $error]
+        }
+    }
+    return $best
+}
+
 dict for {range level} $ranges {
     set transistor_pulse($range) [read_columns $dir/pulse_tr_$range.txt]
-    set isrc [dict get $model $range isrc]
-    set best_error ""
-    foreach exponent {-10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2} {
-        set irel [expr {$isrc * pow(2.0, $exponent / 2.0)}]
-        set error [pulse_error $range $level $irel]
-        if {$best_error eq "" || $error < $best_error} {
-            set best_error $error
-            set best_irel $irel
-        }
-    }
-    set coarse $best_irel
-    foreach exponent {-3 -2 -1 1 2 3} {
-        set irel [expr {$coarse * pow(2.0, $exponent / 8.0)}]
-        set error [pulse_error $range $level $irel]
-        if {$error < $best_error} {
-            set best_error $error
-            set best_irel $irel
-        }
-    }
-    dict set model $range irel $best_irel
-    set pulse_rms($range) $best_error
+    set coarse [search_irel $range $level [dict get $model $range isrc] \
+        {-10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2} 2]
+    set fine [search_irel $range $level [lindex $coarse 0] {-3 -2 -1 1 2 3} 8]
+    lassign [expr {[lindex $fine 1] < [lindex $coarse 1] ? $fine : $coarse}] irel error
+    dict set model $range irel $irel
+    set pulse_rms($range) $error
 }
 write_model
 
@@ -534,7 +535,7 @@ if {$replay_count > 0} {
     }
     set difference 0.0
     foreach a $sampled(model) b $sampled(transistors) {
-        set difference [expr {max($difference, abs($a - $b) / (0.3 / 1024))}]
+        set difference [expr {max($difference, abs($a - $b) / $lsb_volt)}]
     }
 }
 
@@ -550,8 +551,9 @@ dict for {range level} $ranges {
     set settle_tr [dict get $transistor($range,step) settle_ns]
     set settle_md [dict get $model_run($range,step) settle_ns]
     figure settle_${range}_transistor_ns $settle_tr
+    set settle_err($range) [expr {100 * abs($settle_md - $settle_tr) / $settle_tr}]
     figure settle_${range}_model_ns      $settle_md
-    figure settle_err_${range}_pct       [expr {100 * abs($settle_md - $settle_tr) / $settle_tr}]
+    figure settle_err_${range}_pct       $settle_err($range)
     figure pm_${range}_transistor_deg    [dict get $transistor($range,loop) pm_deg]
     figure pm_${range}_model_deg         [dict get $model_loop($range) pm_deg]
     figure ugf_${range}_transistor_mhz   [dict get $transistor($range,loop) ugf_mhz]
@@ -589,5 +591,4 @@ if {$replay_count > 0} {
 }
 
 # row model_settle reads the fast range
-figure settle_err_pct [expr {100 * abs([dict get $model_run(fast,step) settle_ns] \
-    - [dict get $transistor(fast,step) settle_ns]) / [dict get $transistor(fast,step) settle_ns]}]
+figure settle_err_pct $settle_err(fast)
