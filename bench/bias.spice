@@ -19,7 +19,7 @@ Vaux     aux       0    pwl(0 0 1u 1.8)
 Iref     aux       ibias pwl(0 0 1u 1u)
 Vsel     range_sel 0    pwl(0 0 1u {rng*vdd})
 
-Xbias vddb 0 ibias range_sel vbp vbn vbpc vbnc fast_line fast_b_line amidra_bias
+Xbias vddb 0 ibias range_sel vddb vbp vbn vbpc vbnc fast_line fast_b_line pd pd_b amidra_bias
 
 * ----------------------------------------------------------------------------
 * Core current sources and sinks

@@ -25,7 +25,7 @@ VPRV  vpreset 0 0.9
 
 VIN   in     0 {vcm}
 RIN   in     inp 1k
-XDUT  vdd 0 ibias rng_in inp inn out amidra
+XDUT  vdd 0 ibias rng_in inp inn out vdd amidra
 
 * DC feedback through the choke, AC drive through the coupling capacitor
 LFB   out    inn 1g

@@ -7,7 +7,7 @@ AMIDRA load resistance from A to C
 * operating points alone, so the behavioural gate level of sar_sampler serves
 .include closed_loop.inc
 
-XBIAS vdd 0 ibias rng_in vbp vbn vbpc vbnc fast fast_b amidra_bias
+XBIAS vdd 0 ibias rng_in vdd vbp vbn vbpc vbnc fast fast_b pd pd_b amidra_bias
 
 * ----------------------------------------------------------------------------
 * Load copy with C swept around the buffer's own level

@@ -32,7 +32,7 @@ RSTEP nstep  0 {max_step*1e9}
 
 VIN   in     0 pwl(0 0.75 {half} 0.75 {half+1n} 1.05 {2*half} 1.05 {2*half+1n} 0.75)
 RIN   in     inp 1k
-XDUT  vdd vss ibias rng_in inp out out amidra
+XDUT  vdd vss ibias rng_in inp out out vdd amidra
 VLD   out    load 0
 * switch closed from t = 0, so the behavioural gate level of sar_sampler serves
 XSMP  load   top aux 0 aux 0 vpreset sar_sampler cload={cload}

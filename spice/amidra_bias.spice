@@ -2,7 +2,7 @@
 * amidra_bias.spice -- bias currents, cascode lines and range decode
 * ============================================================================
 
-.subckt amidra_bias VDD VSS IBIAS RNG VBP VBN VBPC VBNC FAST FAST_B
+.subckt amidra_bias VDD VSS IBIAS RNG EN VBP VBN VBPC VBNC FAST FAST_B PD PD_B
 
 * ----------------------------------------------------------------------------
 * Range decode
@@ -12,6 +12,28 @@ Xinv_b_p FAST_B RNG    VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   a
 Xinv_b_n FAST_B RNG    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ static decode, minimum size
 Xinv_p   FAST   FAST_B VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58   $ static decode, minimum size
 Xinv_n   FAST   FAST_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ static decode, minimum size
+
+* ----------------------------------------------------------------------------
+* Enable decode
+* ----------------------------------------------------------------------------
+
+* L=0.5, because minimum inverters leak about 50 nA each at ff, 85 C
+Xpd_p    PD     EN     VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
+Xpd_n    PD     EN     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpdb_p   PD_B   PD     VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
+Xpdb_n   PD_B   PD     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* Power-down clamps
+* ----------------------------------------------------------------------------
+
+* The IBIAS clamp sinks the reference current to VSS, which holds every
+* mirror gate low. L=0.5 keeps each clamp's leakage low while it is off.
+Xcl_ib   IBIAS  PD     VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58   $ 1 uA at a few mV
+Xcl_vp   VBP    PD_B   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58   $ every PMOS source off
+Xcl_vpc  VBPC   PD_B   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58   $ every PMOS cascode off
+Xcl_vn   VBN    PD     VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58   $ every NMOS sink off
+Xcl_vnc  VBNC   PD     VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58   $ every NMOS cascode off
 
 * ----------------------------------------------------------------------------
 * Reference mirror

@@ -7,14 +7,14 @@
 .include amidra_output.spice
 
 .subckt amidra_core VDD VSS INP INN OUT VBP VBN VBPC VBNC FAST FAST_B
-+ GD_A G_A GD_B G_B
++ GD_A G_A GD_B G_B PD PD_B
 
 * ----------------------------------------------------------------------------
 * Level shifters
 * ----------------------------------------------------------------------------
 
-XFA VDD VSS INP X_A GD_A G_A VBP VBN amidra_fvf
-XFB VDD VSS INN X_B GD_B G_B VBP VBN amidra_fvf
+XFA VDD VSS INP X_A GD_A G_A VBP VBN PD amidra_fvf
+XFB VDD VSS INN X_B GD_B G_B VBP VBN PD amidra_fvf
 
 * ----------------------------------------------------------------------------
 * Cross-coupled input pair
@@ -31,6 +31,9 @@ XM2 B INN X_A VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 
 
 XLD VDD VSS A B C FAST FAST_B amidra_load
 XOS VDD VSS A B OUT VBPC VBNC amidra_output
+
+* holds M6a and M6b off in power-down
+XCLC C   PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * C_out, about 7.2 pF in two plates, holds 45 deg with the sampling switch
 * open on the extracted layout: one over the output stage, one over the load

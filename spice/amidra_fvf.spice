@@ -2,7 +2,7 @@
 * amidra_fvf.spice -- flipped voltage follower with level shifter
 * ============================================================================
 
-.subckt amidra_fvf VDD VSS IN X GD G VBP VBN
+.subckt amidra_fvf VDD VSS IN X GD G VBP VBN PD
 
 * ----------------------------------------------------------------------------
 * Follower and current source
@@ -24,10 +24,18 @@ XM4  X   G   VSS VSS sky130_fd_pr__nfet_01v8     w=30 l=0.15 ad=8.7  as=8.7  pd=
 * lvt follower keeps Y below the source's headroom at ss and -40 C. It is wide
 * because it must lift G quickly while M4 sinks the boosted current, and a
 * narrow one pushed Y to within 0.1 V of VDD then.
-XM5  VDD Y   GD  VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=1    ad=10.44 as=10.44 pd=72.58 ps=72.58
+XM5  D5  Y   GD  VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=1    ad=10.44 as=10.44 pd=72.58 ps=72.58
 * copy of the VBN diode, I_ls = Ib / 2
 XMLS GD  VBN VSS VSS sky130_fd_pr__nfet_01v8     w=2  l=2    ad=0.58 as=0.58 pd=4.6  ps=4.6
 
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+
+* The drain switch opens M5 in power-down. With G held low, M5 would drive
+* its clamped source from VDD, because Y still follows X through M3.
+XS5  D5  PD  VDD VDD sky130_fd_pr__pfet_01v8     w=6  l=0.5  ad=1.74 as=1.74 pd=12.58 ps=12.58 $ L=0.5 cuts its off leakage at ff, 85 C
+XCG  G   PD  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds M4 off, minimum size on G
 * ----------------------------------------------------------------------------
 * Loop compensation
 * ----------------------------------------------------------------------------
