@@ -12,7 +12,7 @@ RNG    ?= fast
 SIGNOFF_CORNER = $(or $(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot),$(CORNER))
 RNG_LEVEL      = $(if $(filter fast,$(RNG)),1,$(if $(filter lp,$(RNG)),0,$(error RNG must be fast or lp)))
 
-.PHONY: sim test ron crossings mismatch replay plots decks check-decks measure-tests \
+.PHONY: sim test ron crossings mismatch replay plots plot-tools decks check-decks measure-tests \
         layout lvs pex model clean
 
 # ----------------------------------------------------------------------------
@@ -76,9 +76,13 @@ replay: layout
 	    { echo "no verdict of row replay_difference in build/replay/run.log"; exit 1; }
 	cat build/replay/summary.txt
 
-# datasheet curves in doc/plots and the layout picture (needs gnuplot)
-plots: layout
+# datasheet curves in doc/plots and the layout picture
+plots: plot-tools layout
 	tclsh scripts/plots.tcl
+
+plot-tools:
+	@command -v gnuplot >/dev/null 2>&1 || { \
+	    echo "make plots needs gnuplot on PATH (Debian package gnuplot-nox)"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Generated decks

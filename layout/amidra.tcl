@@ -1633,8 +1633,7 @@ proc draw_core {} {
     set load_y [expr {$input(height) + 3.0}]
     set out_y  [expr {$load_y + 39.5 + 2.0}]
     set height [expr {$out_y + 58.7}]
-    array set core_size [list width $width height $height \
-                             load_vss [expr {$load_y + 0.5}] load_vdd [expr {$load_y + 39.0}]]
+    array set core_size [list width $width height $height out_vss [expr {$out_y + 0.5}]]
 
     load amidra_core
     block core_input  input_0  $input_x0 0
@@ -1740,43 +1739,46 @@ proc track {x x1 y1 y2 x2} {
 }
 
 proc draw_top {} {
-    global core_size core_pin
+    global core_size core_pin bias_size bias_pin
 
     draw_bias
     draw_core
 
-    # bias on the left, its range and bias lines crossing a channel of met3
-    # tracks to the left edge of the core
-    set bias_y  45.0
-    set channel 12.0
-    set core_x  [expr {57.5 + $channel}]
-    set width   [expr {$core_x + $core_size(width) + 4.0}]
+    # The bias block sits over the core, turned by 180 degrees, so that its
+    # VDD rail lies on the core's top rail and its line ports face a channel
+    # of met3 tracks on the left of the core. Its inputs then face right.
+    set pitch   0.8
+    set lines   {VBP VBN VBPC VBNC FAST FAST_B PD PD_B}
+    set vss_x   0.7
+    set first_x [expr {$vss_x + $pitch}]
+    set core_x  9.4
+    set width   [expr {$core_x + $core_size(width) + 3.0}]
+    set bias_x  [expr {$core_x + $bias_size(width)}]
+    set bias_y  [expr {$core_size(height) - 1.0 + $bias_size(height)}]
 
     load amidra
-    block amidra_bias bias_0 0 $bias_y
     block amidra_core core_0 $core_x 0
+    box values 0 0 0 0
+    getcell amidra_bias 180 child 0 0 parent [format %.3fum $bias_x] [format %.3fum $bias_y]
+    identify bias_0
 
     # ------------------------------------------------------------------------
-    # Bias and range lines
+    # Bias, range and power-down lines
     # ------------------------------------------------------------------------
 
-    set bias_pin [dict create VBP 18.8 VBN 20.8 VBPC 22.8 VBNC 24.8 FAST 26.8 FAST_B 28.8]
-    set x [expr {57.5 + 1.5}]
-    foreach net {VBP VBN VBPC VBNC FAST FAST_B} {
-        track $x 57.5 [expr {$bias_y + [dict get $bias_pin $net]}] $core_pin($net) $core_x
-        set x [expr {$x + 1.2}]
+    set x $first_x
+    foreach net $lines {
+        track $x $core_x [expr {$bias_y - $bias_pin($net)}] $core_pin($net) $core_x
+        set x [expr {$x + $pitch}]
     }
 
-    # supplies: the bias rails drop to the load's rails of the core
-    foreach {y1 y2} [list [expr {$bias_y + 0.5}] $core_size(load_vss) \
-                          [expr {$bias_y + 29.5}] $core_size(load_vdd)] {
-        hwire m1 $y1 57.5 [expr {$x + 0.2}] 1.0
-        stack $x $y1
-        vwire m3 $x $y1 $y2 0.6
-        stack $x $y2
-        hwire m1 $y2 [expr {$x - 0.2}] $core_x 1.0
-        set x [expr {$x + 1.4}]
-    }
+    # the bias block's VSS rail, now on top, drops to the output section's
+    set top_vss [expr {$bias_y - 0.5}]
+    hwire m1 $top_vss [expr {$vss_x - 0.3}] $core_x 1.0
+    stack $vss_x $top_vss
+    vwire m3 $vss_x $top_vss $core_size(out_vss) 0.6
+    stack $vss_x $core_size(out_vss)
+    hwire m1 $core_size(out_vss) [expr {$vss_x - 0.3}] $core_x 1.0
 
     # ------------------------------------------------------------------------
     # FVF joins
@@ -1793,15 +1795,16 @@ proc draw_top {} {
 
     set index 0
     foreach {name x1 y x2} [list \
-        IBIAS 0.0 [expr {$bias_y + 6.45}]  0.75 \
-        RNG   0.0 [expr {$bias_y + 22.0}]  0.75 \
+        IBIAS $bias_x [expr {$bias_y - $bias_pin(IBIAS)}] $width \
+        RNG   $bias_x [expr {$bias_y - $bias_pin(RNG)}]   $width \
+        EN    $bias_x [expr {$bias_y - $bias_pin(EN)}]    $width \
         INP   $core_x $core_pin(INP) 0.0 \
         INN   [expr {$right - 1.5}] $core_pin(INN) $width \
         OUT   [expr {$right - 1.5}] $core_pin(OUT) $width] {
         edge_port $name $y $x1 $x2 [incr index]
     }
-    foreach {name y} [list VSS [expr {$bias_y + 0.5}] VDD [expr {$bias_y + 29.5}]] {
-        pin_rect $name m1 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}] [incr index]
+    foreach {name y} [list VSS $top_vss VDD [expr {$core_size(height) - 0.5}]] {
+        pin_rect $name m1 $core_x [expr {$y - 0.5}] [expr {$core_x + 1.0}] [expr {$y + 0.5}] [incr index]
     }
     port VDD use power
     port VSS use ground
@@ -1817,4 +1820,8 @@ foreach cell {amidra_bias amidra_core amidra} {
     load $cell
     gds write $cell
 }
+
+# abstract for the integrator: pins on their metal, the rest obstruction
+load amidra
+lef write amidra -hide
 quit -noprompt

@@ -5,10 +5,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module amidra_va(vdd, vss, ibias, rng, inp, inn, out);
+module amidra_va(vdd, vss, ibias, rng, inp, inn, out, en);
 
-    inout vdd, vss, ibias, rng, inp, inn, out;
-    electrical vdd, vss, ibias, rng, inp, inn, out;
+    inout vdd, vss, ibias, rng, inp, inn, out, en;
+    electrical vdd, vss, ibias, rng, inp, inn, out, en;
     electrical drive;
 
     // ------------------------------------------------------------------------
@@ -26,6 +26,7 @@ module amidra_va(vdd, vss, ibias, rng, inp, inn, out);
     parameter real irel_fast  = 100e-6  from (0:inf);    // falling current that doubles fp2 (A)
     parameter real ksrc_fast  = 1.0     from [0:inf);    // supply overhead per sourced ampere
     parameter real ksnk_fast  = 1.0     from [0:inf);    // supply overhead per sunk ampere
+    parameter real iq_off_fast = 2e-9   from [0:inf);    // supply current with EN low (A)
 
     // ------------------------------------------------------------------------
     // Parameters, low-power range (RNG low)
@@ -42,6 +43,7 @@ module amidra_va(vdd, vss, ibias, rng, inp, inn, out);
     parameter real irel_lp    = 20e-6   from (0:inf);
     parameter real ksrc_lp    = 1.0     from [0:inf);
     parameter real ksnk_lp    = 1.0     from [0:inf);
+    parameter real iq_off_lp  = 2e-9    from [0:inf);
 
     // ------------------------------------------------------------------------
     // Parameters, both ranges
@@ -52,8 +54,10 @@ module amidra_va(vdd, vss, ibias, rng, inp, inn, out);
     parameter real vbias_nom  = 0.6     from (0:inf);    // IBIAS pin voltage at ibias_nom (V)
     parameter real vrng_slope = 0.02    from (0:inf);    // width of the range transition (V)
     parameter real vrail      = 0.1     from (0:inf);    // output headroom to either rail (V)
+    parameter real rclamp     = 5e3     from (0:inf);    // IBIAS pin to VSS with EN low (Ohm)
+    parameter real rleak      = 1e12    from (0:inf);    // OUT to VSS with EN low (Ohm)
 
-    real sel, scale, supply;
+    real sel, on, scale, supply, iq_off;
     real iq, gm, beta, isrc, isnk, rout, cout, tau2, irel, ksrc, ksnk;
     real vin, ilag, imag, falling, isource, isink;
     real target, excess;
@@ -78,13 +82,16 @@ module amidra_va(vdd, vss, ibias, rng, inp, inn, out);
 
     analog begin
 
-        // Range select and bias scale
+        // Range select, enable and bias scale
         // The reference pin is a linear load that draws ibias_nom at
-        // vbias_nom. Every current of the model scales with the reference,
-        // so the buffer is dead with IBIAS open, as the transistors are.
+        // vbias_nom, and with EN low a clamp to VSS. Every current of the
+        // model scales with the reference and with EN, so the buffer is
+        // dead with IBIAS open, as the transistors are.
         sel    = 1.0 / (1.0 + limexp(-(V(rng, vss) - 0.5 * V(vdd, vss)) / vrng_slope));
-        I(ibias, vss) <+ V(ibias, vss) * ibias_nom / vbias_nom;
-        scale  = max(V(ibias, vss), 0.0) / vbias_nom;
+        on     = 1.0 / (1.0 + limexp(-(V(en, vss) - 0.5 * V(vdd, vss)) / vrng_slope));
+        I(ibias, vss) <+ V(ibias, vss) * (on * ibias_nom / vbias_nom + (1.0 - on) / rclamp);
+        scale  = on * max(V(ibias, vss), 0.0) / vbias_nom;
+        iq_off = iq_off_lp + sel * (iq_off_fast - iq_off_lp);
 
         iq     = scale * (iq_lp   + sel * (iq_fast   - iq_lp));
         gm     = scale * (gm_lp   + sel * (gm_fast   - gm_lp));
@@ -114,25 +121,27 @@ module amidra_va(vdd, vss, ibias, rng, inp, inn, out);
         I(drive) <+ tau2 * ddt(V(drive));
 
         // Split into source and sink halves
-        // Each half fades out within vrail of its rail. The split and the
-        // test for a falling current are rounded over 0.1 uA, because with
-        // a 1 nA corner at zero current one fitted card held the time step
-        // near 6 ps while the buffer sat at rest.
-        isource = 0.5 * (imag + ilag) * tanh(max(V(vdd, out), 0.0) / vrail);
-        isink   = 0.5 * (imag - ilag) * tanh(max(V(out, vss), 0.0) / vrail);
+        // Each half fades out within vrail of its rail and with EN low. The
+        // split and the test for a falling current are rounded over 0.1 uA,
+        // because with a 1 nA corner at zero current one fitted card held
+        // the time step near 6 ps while the buffer sat at rest.
+        isource = on * 0.5 * (imag + ilag) * tanh(max(V(vdd, out), 0.0) / vrail);
+        isink   = on * 0.5 * (imag - ilag) * tanh(max(V(out, vss), 0.0) / vrail);
 
         // Output node
-        // rout against mid-supply sets the DC gain gm * rout
+        // rout against mid-supply sets the DC gain gm * rout. With EN low
+        // OUT floats, and rleak only defines its operating point.
         I(vdd, out) <+ isource;
         I(out, vss) <+ isink;
-        I(out, vss) <+ (V(out, vss) - 0.5 * V(vdd, vss)) / rout;
+        I(out, vss) <+ on * (V(out, vss) - 0.5 * V(vdd, vss)) / rout;
+        I(out, vss) <+ V(out, vss) / rleak;
         I(out, vss) <+ cout * ddt(V(out, vss));
 
         // Supply current
         // quiescent current plus the class AB overhead that each sourced
-        // or sunk ampere draws from VDD
+        // or sunk ampere draws from VDD, and the leakage with EN low
         supply = tanh(max(V(vdd, vss), 0.0) / vrail);
-        I(vdd, vss) <+ supply * iq + ksrc * isource + ksnk * isink;
+        I(vdd, vss) <+ supply * (iq + (1.0 - on) * iq_off) + ksrc * isource + ksnk * isink;
     end
 
 endmodule

@@ -16,17 +16,20 @@ if {$output eq ""} {
 # times in us
 set ramp_start   0.1
 set ramp_end     1.1
+set en_rise_1    2.0
 set rng_rise_1   20.0
 set set_1        21.0
 set rng_fall     42.0
-set rng_rise_2   52.0
-set set_2        53.0
+set en_fall      52.0
+set rng_rise_2   56.0
+set en_rise_2    57.0
+set set_2        61.0
 set slot         4.1
 set preset_time  1.0
 set sample_time  3.0
 set gap          0.01
 set edge         0.001
-set stop         74.0
+set stop         82.0
 
 # acquired level and the opposite end of the range preset before it
 set levels {
@@ -84,13 +87,20 @@ step rng_points $rng_rise_1 0 vdd
 step rng_points $rng_fall vdd 0
 step rng_points $rng_rise_2 0 vdd
 
+# powered up with EN low, and powered down between the two groups; the
+# second wake is in the fast range, 4 us before its first acquisition
+set en_points [list 0 0]
+step en_points $en_rise_1 0 vdd
+step en_points $en_fall vdd 0
+step en_points $en_rise_2 0 vdd
+
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
 set deck [open $output w]
 
-puts $deck "AMIDRA power-up, range changes and SAR acquisitions
+puts $deck "AMIDRA power-up, range changes, power-down and SAR acquisitions
 * ============================================================================
 * function.spice -- whole-buffer SAR acquisition sequence
 * ============================================================================
@@ -103,19 +113,19 @@ puts $deck "AMIDRA power-up, range changes and SAR acquisitions
 .param cload=10p
 
 * ----------------------------------------------------------------------------
-* Supplies, reference and range
+* Supplies, reference, range and enable
 * ----------------------------------------------------------------------------
 
 VDD   vdd    0 pwl(0 0 [time_text $ramp_start] 0 [time_text $ramp_end] {vdd})
 VREF  vref   0 {vdd}
 IREF  vref   ibias 1u
-[pwl_lines VRNG rng_in $rng_points]
+[pwl_lines VRNG rng_in $rng_points][pwl_lines VEN en_src $en_points]REN   en_src en     1k
 * ----------------------------------------------------------------------------
 * Input, buffer and sampler
 * ----------------------------------------------------------------------------
 
 [pwl_lines VIN in $input_points]RIN   in     inp 1k
-XDUT  vdd 0 ibias rng_in inp out out vdd amidra
+XDUT  vdd 0 ibias rng_in inp out out en amidra
 * the sampling switch's gate comes from the transistor bootstrap
 XSMP  out    top vdd 0 sample preset vpreset sar_sampler_boot cload={cload}
 
@@ -142,9 +152,9 @@ let window_end = final_time
 .include measure/window_min.inc
 echo boot_min_v = \$&window_min
 
-* ripple in the low-power interval, from 1 us after RNG falls
-meas tran m_lp_max max v(out) from=[format %.3fe-6 [expr {$rng_fall + 1.0}]] to=[format %.3fe-6 $rng_rise_2]
-meas tran m_lp_min min v(out) from=[format %.3fe-6 [expr {$rng_fall + 1.0}]] to=[format %.3fe-6 $rng_rise_2]
+* ripple in the low-power interval, from 1 us after RNG falls to EN falling
+meas tran m_lp_max max v(out) from=[format %.3fe-6 [expr {$rng_fall + 1.0}]] to=[format %.3fe-6 $en_fall]
+meas tran m_lp_min min v(out) from=[format %.3fe-6 [expr {$rng_fall + 1.0}]] to=[format %.3fe-6 $en_fall]
 let lp_pp_mv = (m_lp_max - m_lp_min) * 1e3
 echo lp_pp_mv = \$&lp_pp_mv
 .endc

@@ -215,7 +215,7 @@ proc curve_rms {reference other} {
 # ----------------------------------------------------------------------------
 
 set model_names {
-    iq gm beta isrc isnk rout cout fp2 irel ksrc ksnk
+    iq gm beta isrc isnk rout cout fp2 irel ksrc ksnk iq_off
 }
 
 proc write_model {} {
@@ -230,8 +230,8 @@ proc write_model {} {
     foreach name {vos ibias_nom vbias_nom} {
         append text [format "+ %-12s = %.6g\n" $name [dict get $model $name]]
     }
-    append text "\n.subckt amidra VDD VSS IBIAS RNG INP INN OUT\n"
-    append text "NDUT VDD VSS IBIAS RNG INP INN OUT amidra_model\n"
+    append text "\n.subckt amidra VDD VSS IBIAS RNG INP INN OUT EN\n"
+    append text "NDUT VDD VSS IBIAS RNG INP INN OUT EN amidra_model\n"
     append text ".ends amidra\n"
     write_text $dir/model.spice $text
 }
@@ -308,6 +308,7 @@ if {![file exists $dir/amidra.osdi]} {
 
 set step_figures {settle_ns ipk_rise_ua ipk_fall_ua ce_rise ce_fall}
 set source_marker "* FVF source headroom"
+set wake_marker   "* EN rises"
 
 dict for {range level} $ranges {
     set common [dict create rng $level cload $cload]
@@ -335,6 +336,9 @@ dict for {range level} $ranges {
 
     write_deck small_step_$range bench/small_step.spice transistors $common
     set transistor($range,small) [run_deck small_step_$range {overshoot_pct}]
+
+    write_deck off_$range bench/off.spice transistors $common {} $wake_marker
+    set transistor($range,off) [run_deck off_$range {iq_off_ua}]
 }
 
 # ----------------------------------------------------------------------------
@@ -360,6 +364,7 @@ dict for {range level} $ranges {
     dict set model $range irel [expr {$isrc / 4}]
     dict set model $range ksrc 0
     dict set model $range ksnk 0
+    dict set model $range iq_off [expr {max([dict get $transistor($range,off) iq_off_ua] * 1e-6, 0.0)}]
     set fit_vos($range) $vos
     set fit_rms($range) $rms
 }
@@ -484,6 +489,9 @@ dict for {range level} $ranges {
     write_deck model_idle_$range bench/idle.spice model $common
     set model_run($range,idle) [run_deck model_idle_$range {iq_ua}]
 
+    write_deck model_off_$range bench/off.spice model $common {} $wake_marker
+    set model_run($range,off) [run_deck model_off_$range {iq_off_ua}]
+
     write_deck model_step_$range bench/step.spice model $common {} $source_marker
     set model_run($range,step) [run_deck model_step_$range $step_figures]
 
@@ -564,6 +572,8 @@ dict for {range level} $ranges {
     figure overshoot_${range}_model_pct  [dict get $model_run($range,small) overshoot_pct]
     figure iq_${range}_transistor_ua     [dict get $transistor($range,idle) iq_ua]
     figure iq_${range}_model_ua          [dict get $model_run($range,idle) iq_ua]
+    figure iq_off_${range}_transistor_ua [dict get $transistor($range,off) iq_off_ua]
+    figure iq_off_${range}_model_ua      [dict get $model_run($range,off) iq_off_ua]
     figure ce_${range}_transistor        [dict get $transistor($range,step) ce_rise]
     figure ce_${range}_model             [dict get $model_run($range,step) ce_rise]
     figure gm_${range}_ms                [expr {[dict get $model $range gm] * 1e3}]
