@@ -334,3 +334,78 @@ repairs and the layout, without simulation.
        from the edges, the idle transient is 6 us, and the low-power and
        corner mismatch runs are in ``make mismatch``.
      - The time of the clean-clone CI run in the README.
+
+5. Review of the drawn buffer and of the power-down plan
+========================================================
+
+The drawn and extracted buffer was read as a design review, with a probe run
+with IBIAS open, and the plan for the off state was then read by a reviewer
+who had no part in it. Nothing was simulated during that reading. The
+findings below were repaired in the power-down work, and no limit was eased.
+P2, P4 and P7 belong to a re-bias that was withdrawn from the plan and have
+no row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - With IBIAS open the extraction drew 10.3 uA at tt and 33.5 uA at
+       ff_hot in the low-power range, and 43.8 and 115.7 uA in the fast
+       range, held by M6b, M2 and M4a (reproduced by the off testbench on the
+       last drawing without EN, see "No off state with IBIAS open").
+     - serious
+     - An enable pin EN with clamps on IBIAS, the bias and cascode lines, the
+       gates of M4 and node C, and a series pfet_01v8 in the drain of each
+       M5.
+     - iq_off (every corner, at most 1 uA) and iq_off_tt (at most 0.1 uA),
+       each with IBIAS delivering and open in both ranges, and the clamp and
+       device currents that the off testbench prints.
+   * - R19
+     - The top cell took 18,888 um2 for 10,960 um2 of leaves, because the
+       bias block sat apart from the core.
+     - minor
+     - The bias block sits over the core, turned by 180 degrees, with its
+       VDD rail on the core's and its lines in a channel on the left.
+     - The goal amidra.area_um2 at most 14,000 in the drawn cells' sign-off.
+   * - R20
+     - ce_fast cannot reach 0.8 with C_out on OUT, because C_out takes about
+       28 % of the VDD pin current at the peak and the input stage 16 %.
+     - minor
+     - None within the locked phase-margin rows. The row carries its three
+       recorded attempts as out_of_reach and stays printed with its best
+       figure.
+     - ce_fast, printed in every run, and its row in signoff/pending.
+   * - P1
+     - With the gates of M4 clamped and C at VDD, Y follows X through M3,
+       and each M5 drives its clamped source from VDD with tens to hundreds
+       of uA.
+     - serious
+     - A pfet_01v8 switch (6/0.5) in the drain of each M5 opens in
+       power-down.
+     - iq_off and iq_off_tt, the XS5 and G clamp currents printed by the off
+       testbench, and the fault missing_m5_drain_switch, which leaves out the
+       switch of FVF a and must fail iq_off.
+   * - P3
+     - VBPC carries about 2.4 pF and falls by 1.1 to 1.25 V at Ib / 4 on
+       wake, so a 2 us fast and a 10 us low-power wake would miss.
+     - minor
+     - The wake limits are 3 us (fast) and 15 us (low-power) for the present
+       bias, and no start-up kick was added.
+     - wake_fast and wake_lp at every corner.
+   * - P5
+     - A lef key under [library] would ask for abstracts of the leaves too.
+     - minor
+     - The LEF is given to amidra alone in a [[cell]] entry.
+     - The lef check of signoff/amidra_drawn.toml.
+   * - P6
+     - OUT sits up to 0.12 mV from INP on the extraction, so a wake timed
+       against INP would measure the offset too.
+     - minor
+     - The wake is timed against OUT's own final value.
+     - wake_fast and wake_lp (bench/off.spice).
