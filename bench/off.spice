@@ -53,7 +53,9 @@ tran 1n $&off_end 0 100n
 meas tran m_idd_off avg i(vdd) from=1u to=$&off_end
 let iq_off_ua = -m_idd_off*1e6
 echo iq_off_ua = $&iq_off_ua
-echo device currents, off state
+* bench/measure/devices.tcl reads each block, and its one-word label heads
+* the names of the figures taken from it
+echo device currents off
 show m : id
 echo end of device currents
 destroy all
@@ -65,7 +67,7 @@ meas tran m_idd_on avg i(vdd) from=$&last_start to=$&stop_time
 let iq_on_ua = -m_idd_on*1e6
 if open_ref > 0.5
   echo iq_open_ua = $&iq_on_ua
-  echo device currents, IBIAS open
+  echo device currents open
   show m : id
   echo end of device currents
 else

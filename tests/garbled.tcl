@@ -26,6 +26,10 @@ set cases {
     noise_known        4       noise_uv
     noise_known        5       {noise_uv switch_uv res_share_pct}
     noise_known        6       noise_uv
+    devices_known      1       {op_m1_ua swap_m3_ua}
+    devices_known      2       {op_m1_ua swap_m3_ua}
+    devices_known      3       {op_m1_ua swap_m3_ua}
+    devices_stray      0       {op_m1_ua swap_m3_ua}
 }
 
 # ----------------------------------------------------------------------------
@@ -58,7 +62,8 @@ foreach {case garble figures} $cases {
     if {[llength $logs] == 0} {
         set verdict "FAIL (no run log)"
     }
-    foreach path $logs {
+    # a post prints its figures into post.log
+    foreach path [concat $logs [glob -nocomplain $out/spec/$case/*/post.log]] {
         set channel [open $path r]
         set log [read $channel]
         close $channel

@@ -326,6 +326,12 @@ noise. tests/garbled.tcl feeds the same decks a missing edge, a missing load
 current or VDD current on the falling edge, a loop without crossover, an
 acquisition, a window, a step or a replayed read past the end of the run or
 missing, and noise decks with a generator or a group missing, and requires
-that no figure is printed. The headroom, load
-resistance and ripple figures are plain node differences and ngspice measures
-and have no test of their own.
+that no figure is printed. The post of the off testbench,
+bench/measure/devices.tcl, sums the drain currents of the devices that
+bench/off_devices.txt finds by model, gate and channel nets, so that it reads
+the extraction and the schematic alike. Its case holds three diode-connected
+devices at 3, 5 and 7 uA from ideal sources, one of them in two unequal
+fingers in both orders, and the garbled runs drop the block labels or an end
+line, garble an id or add a table row that matches no device. The headroom,
+load resistance and ripple figures are plain node differences and ngspice
+measures and have no test of their own.
