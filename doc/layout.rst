@@ -87,6 +87,14 @@ The matched groups are drawn as follows.
    * - bias source units
      - two stacks of 8 um pfet fingers in one n-well, dummies at both ends
 
+The power-down devices of the core fill free space of the input and load
+sections. Each FVF has its drain switch XS5 in an n-well of its own next to
+M5, with MB one column further in, and its gate clamp XCG between the VBN
+riser and M4. PD runs on met2 between the VBN and VBP lines across the input
+section and drops to both FVFs as mirror images. PD_B enters the load on the
+left and reaches XCLC, which stands left of the A line above the resistor
+row and drops its drain onto the C track.
+
 C_out is a 54 x 54 um plate over the output stage and a 26 x 26 um plate over
 the load, whose section has no met3 or met4 of its own. The top plates are
 joined on met4. The 32 x 32 um VBPC capacitor lies over the whole bias block,
@@ -116,4 +124,7 @@ build/extracted. signoff/amidra.toml simulates every row on the extraction of
 the top cell, and the fvf testbench on the extractions of the two leaves,
 with the top cell's routing capacitance added in the testbench. The planted
 layout fault tests/faults/crossed_fvf_joins.patch crosses the FVF joins of
-the top cell and must fail the LVS of amidra.
+the top cell and must fail the LVS of amidra. The planted fault
+tests/faults/missing_m5_drain_switch.patch leaves out the drain switch of
+FVF a in the schematic and the layout alike, so the LVS of amidra_core still
+matches and row iq_off must fail.

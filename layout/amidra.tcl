@@ -730,7 +730,12 @@ proc input_fvf {side} {
     set m5_top     [expr {$input(height) - 1.4}]
     set well_top   [expr {$input(height) - 0.7}]
     set vss_level  2.5
-    set vdd_level  [expr {$input(height) - 0.5}]
+
+    # XS5 takes the column next to M5, so MB stands inboard of it, clear of
+    # the Y riser. XCG fits between the VBN riser and the ring of M4.
+    set mb_x       17.5
+    set cg_x       9.4
+    set cg_y       5.9
 
     # placement, always worked out on side a
     lassign $ring(input_m4) llx lly urx ury
@@ -742,7 +747,11 @@ proc input_fvf {side} {
     lassign $ring(input_mls) llx lly urx ury
     input_place $side input_mls input_mls_$side [expr {$gd_x - $mls_offset}] [expr {$tap - $lly}]
     lassign $ring(input_mb) llx lly urx ury
-    input_place $side input_mb input_mb_$side $inner [expr {$well_top - $ury - 0.5}]
+    input_place $side input_mb input_mb_$side $mb_x [expr {$well_top - $ury - 0.5}]
+    lassign $ring(input_s5) llx lly urx ury
+    input_place $side input_s5 input_s5_$side $inner [expr {$well_top - $ury - 0.5}]
+    lassign $core(input_cg) x1 y1 x2 y2
+    input_place $side input_cg input_cg_$side [expr {$cg_x - ($x1 + $x2) / 2.0}] [expr {$cg_y - ($y1 + $y2) / 2.0}]
 
     # M4: drains X on odd strips, sources VSS on even strips
     lassign [gates input_m4_a 0.275] upper lower
@@ -763,6 +772,13 @@ proc input_fvf {side} {
         input_vwire $side m2 $x $input(rail) $vss_level
         input_via1 $side $x $input(rail)
     }
+
+    # XCG: drain to the M4 gate column, source down to the rail, gate PD
+    input_hwire $side m1 $cg_y [strip input_cg_a 0.15 1] $g_x
+    input_vwire $side m1 [strip input_cg_a 0.15 0] $input(rail) $cg_y 0.23
+    set gate [lindex [gates input_cg_a 0.275] 0]
+    input_vwire $side m1 [finger input_cg_a 0.15 0] $gate $input(PD)
+    input_via1 $side [finger input_cg_a 0.15 0] $input(PD)
 
     # MLS: source down to the rail, gate out to the VBN riser
     lassign $placed(input_mls_a) x1 y1 x2 y2
@@ -787,8 +803,10 @@ proc input_fvf {side} {
     input_via1  $side $gd_x $high
     input_vwire $side m2 $gd_x $high $gd_y
 
-    # M5: drains VDD up into the rail, sources GD, gate Y
-    foreach k {0 2 4 6} { input_vwire $side m1 [strip input_m5_a 1 $k] $y2 $vdd_level 0.23 }
+    # M5: drains D5 over to XS5, sources GD, gate Y
+    set d5_y [expr {$gd_y + 1.5}]
+    foreach k {0 2 4 6} { input_via1 $side [strip input_m5_a 1 $k] $d5_y }
+    input_track $side $d5_y [strip input_m5_a 1 0] [strip input_s5_a 0.5 0]
     foreach k {1 3 5} { input_via1 $side [strip input_m5_a 1 $k] $gd_y }
     input_track $side $gd_y 0 [strip input_m5_a 1 5]
     set gate [lindex [gates input_m5_a 0.275] 1]
@@ -802,24 +820,35 @@ proc input_fvf {side} {
     set strap_x [expr {[lindex $at(input_m5_a) 0] + [lindex $ring(input_m5) 0] + 0.35}]
     input_vwire $side m1 $strap_x $input(rail) $ring_bottom 0.3
 
-    # MB in its own n-well ring, tapped to VDD on the top side
-    lassign $at(input_mb_a) cx cy
-    lassign $ring(input_mb) llx lly urx ury
-    set well [list [expr {$cx + $llx - 0.5}] [expr {$cy + $lly - 0.5}] \
-                   [expr {$cx + $urx + 0.5}] [expr {$cy + $ury + 0.5}]]
-    lassign $well wx1 wy1 wx2 wy2
-    set u [input_x $side $wx1]
-    set v [input_x $side $wx2]
-    area [expr {min($u, $v)}] $wy1 [expr {max($u, $v)}] $wy2
-    sky130::nwell_draw
-    area [expr {min($u, $v) + 0.4}] [expr {$wy2 - 0.085}] [expr {max($u, $v) - 0.4}] [expr {$wy2 + 0.085}]
-    sky130::mcon_draw horz
+    # MB and XS5 each in an n-well ring, tapped to VDD on the top side
+    foreach cell {input_mb input_s5} {
+        lassign $at(${cell}_a) cx cy
+        lassign $ring($cell) llx lly urx ury
+        set well [list [expr {$cx + $llx - 0.5}] [expr {$cy + $lly - 0.5}] \
+                       [expr {$cx + $urx + 0.5}] [expr {$cy + $ury + 0.5}]]
+        lassign $well wx1 wy1 wx2 wy2
+        set u [input_x $side $wx1]
+        set v [input_x $side $wx2]
+        area [expr {min($u, $v)}] $wy1 [expr {max($u, $v)}] $wy2
+        sky130::nwell_draw
+        area [expr {min($u, $v) + 0.4}] [expr {$wy2 - 0.085}] [expr {max($u, $v) - 0.4}] [expr {$wy2 + 0.085}]
+        sky130::mcon_draw horz
+    }
 
+    # XS5: drain D5 on the strip facing M5, source up to the tap, gate PD
+    lassign $placed(input_s5_a) x1 y1 x2 y2
+    input_via1 $side [strip input_s5_a 0.5 0] $d5_y
+    input_vwire $side m1 [strip input_s5_a 0.5 1] $y2 $wy2 0.23
+    set gate [lindex [gates input_s5_a 0.32] 1]
+    input_vwire $side m1 [finger input_s5_a 0.5 0] $gate $input(PD)
+    input_via1 $side [finger input_s5_a 0.5 0] $input(PD)
+
+    # MB: drain Y on the strip facing the Y riser, source up to the tap
     lassign $placed(input_mb_a) x1 y1 x2 y2
-    input_vwire $side m1 [strip input_mb_a 1 0] $y2 $wy2 0.23
+    input_vwire $side m1 [strip input_mb_a 1 1] $y2 $wy2 0.23
     set y_level [expr {($y1 + $y2) / 2.0}]
-    input_via1 $side [strip input_mb_a 1 1] $y_level
-    input_track $side $y_level [strip input_mb_a 1 1] $y_vertical
+    input_via1 $side [strip input_mb_a 1 0] $y_level
+    input_track $side $y_level [strip input_mb_a 1 0] $y_vertical
     input_via1 $side $y_vertical $y_level
     set gate [lindex [gates input_mb_a 0.32] 1]
     input_hwire $side m1 $gate [finger input_mb_a 1 0] [strip input_mb_a 1 1]
@@ -850,6 +879,8 @@ proc draw_input {} {
     device input_m5        sky130_fd_pr__nfet_01v8_lvt {w 6 l 1 nf 6 topc 0 viagb 100}   nfetlvt
     device input_mls       sky130_fd_pr__nfet_01v8     {w 2 l 2 nf 1 botc 0 viagb 100}   nfet
     device input_mb        sky130_fd_pr__pfet_01v8     {w 8 l 1 nf 1 topc 0 guard 0}     pfet
+    device input_s5        sky130_fd_pr__pfet_01v8     {w 6 l 0.5 nf 1 topc 0 guard 0}   pfet
+    device input_cg        sky130_fd_pr__nfet_01v8     {w 0.42 l 0.15 botc 0 guard 0}    nfet
     device input_cc        sky130_fd_pr__cap_mim_m3_1  {w 22 l 22}                       mimcap
     load core_input
 
@@ -892,6 +923,7 @@ proc draw_input {} {
 
     set input(VBN)     16.3
     set input(VBP)     18.4
+    set input(PD)      17.35
     set input(G)       5.0
     set exit_y          19.4
     set pin_offset      1.5
@@ -981,6 +1013,7 @@ proc draw_input {} {
     input_fvf b
     input_track a $input(VBN) 0 [input_x b $input(vbn_x)]
     input_track a $input(VBP) 0 [input_x b [strip input_mb_a 1 1]]
+    input_track a $input(PD) 0 [input_x b [finger input_cg_a 0.15 0]]
 
     # ------------------------------------------------------------------------
     # Loop capacitors
@@ -1037,7 +1070,8 @@ proc draw_input {} {
         GD_B right  $gd_y \
         G_B  right  $input(G) \
         VBP  left   $input(VBP) \
-        VBN  left   $input(VBN)] {
+        VBN  left   $input(VBN) \
+        PD   left   $input(PD)] {
         set low  [expr {$position - 0.15}]
         set high [expr {$position + 0.15}]
         switch $edge {
@@ -1090,7 +1124,7 @@ proc load_mcon {x1 y x2} {
 # ----------------------------------------------------------------------------
 
 proc draw_load {} {
-    global placed
+    global placed core
 
     # Resistor row of 26 columns at 1.17 um: dummies at -1 and 24, RL in
     # 0..9 and 14..23 (17 um segments), RF in 10..13 (13.5 um segments).
@@ -1103,11 +1137,12 @@ proc draw_load {} {
     set aline  [expr {$xc - 4 * 1.17}]
     set bline  [expr {$xc + 4 * 1.17}]
 
-    device load_rl sky130_fd_pr__res_high_po_0p69 {l 17 nx 11 guard 0}        xhrpoly
-    device load_rf sky130_fd_pr__res_high_po_0p69 {l 13.5 nx 4 guard 0}       xhrpoly
-    device load_m6 sky130_fd_pr__pfet_01v8        {w 3 l 0.18 nf 10 guard 0}  pfet
-    device load_sn sky130_fd_pr__nfet_01v8_lvt    {w 5 l 0.15 nf 8 viagb 100} nfetlvt
-    device load_sp sky130_fd_pr__pfet_01v8        {w 5 l 0.15 nf 6 guard 0}   pfet
+    device load_rl sky130_fd_pr__res_high_po_0p69 {l 17 nx 11 guard 0}           xhrpoly
+    device load_rf sky130_fd_pr__res_high_po_0p69 {l 13.5 nx 4 guard 0}          xhrpoly
+    device load_m6 sky130_fd_pr__pfet_01v8        {w 3 l 0.18 nf 10 guard 0}     pfet
+    device load_sn sky130_fd_pr__nfet_01v8_lvt    {w 5 l 0.15 nf 8 viagb 100}    nfetlvt
+    device load_sp sky130_fd_pr__pfet_01v8        {w 5 l 0.15 nf 6 guard 0}      pfet
+    device load_cl sky130_fd_pr__pfet_01v8        {w 0.42 l 0.15 botc 0 guard 0} pfet
 
     load core_load
 
@@ -1249,6 +1284,36 @@ proc draw_load {} {
     via1 $bline $bbus
 
     # ------------------------------------------------------------------------
+    # Power-down clamp on C
+    # ------------------------------------------------------------------------
+
+    # XCLC stands left of the A line in its own n-well, its ring top level
+    # with that of M6 and its gate row on the PD_B height. The gate pad fills the gap above the short strips, so both
+    # strips leave downwards: the drain drops in met2 onto the C track t5 and
+    # the source meets the bottom of the well ring.
+    set xcl    23.5
+    set pdbpin 37.4
+    lassign $core(load_cl) x1 y1 x2 y2
+    place load_cl xclc [expr {$xcl - ($x1 + $x2) / 2.0}] [expr {$pdbpin - 0.32 - $y2}]
+    lassign $placed(xclc) x1 y1 x2 y2
+    set mid     [expr {($y1 + $y2) / 2.0}]
+    set wellbot [expr {$y1 - 1.2}]
+    load_nwell [expr {$xcl - 1.2}] $wellbot [expr {$xcl + 1.2}] $ringtop
+    load_mcon [expr {$xcl - 0.8}] $ringtop [expr {$xcl + 0.8}]
+
+    set drain  [strip xclc 0.15 0]
+    set source [strip xclc 0.15 1]
+    set low    [expr {$y1 - 0.5}]
+    vwire m1 $drain $low $mid 0.23
+    load_drop $drain $low $track(t5)
+    vwire m1 $source $wellbot $mid 0.23
+    load_mcon [expr {$source - 0.2}] $wellbot [expr {$source + 0.2}]
+    set gate_x [expr {$drain - 0.4}]
+    hwire m1 $pdbpin $gate_x [finger xclc 0.15 0] 0.23
+    via1 $gate_x $pdbpin
+    hwire m2 $pdbpin 0.15 $gate_x 0.3
+
+    # ------------------------------------------------------------------------
     # Range switches
     # ------------------------------------------------------------------------
 
@@ -1330,6 +1395,7 @@ proc draw_load {} {
     pin_rect B      m2 [expr {$bline - 0.15}] 0 [expr {$bline + 0.15}] 1.0 4
     pin_rect FAST   m2 0 [expr {$fastpin - 0.15}] 1.0 [expr {$fastpin + 0.15}] 5
     pin_rect FAST_B m2 0 [expr {$fastbpin - 0.15}] 1.0 [expr {$fastbpin + 0.15}] 6
+    pin_rect PD_B   m2 0 [expr {$pdbpin - 0.15}] 1.0 [expr {$pdbpin + 0.15}] 7
     port VDD use power
     port VSS use ground
 
@@ -1702,8 +1768,10 @@ proc draw_core {} {
         GD_A   left  $input(GD)               $input_x0 \
         VBP    left  $input(VBP)              $input_x0 \
         VBN    left  $input(VBN)              $input_x0 \
+        PD     left  $input(PD)               $input_x0 \
         FAST   left  [expr {$load_y + 34.0}]  $side \
         FAST_B left  [expr {$load_y + 31.6}]  $side \
+        PD_B   left  [expr {$load_y + 37.4}]  $side \
         VBPC   left  [expr {$out_y + 27.07}]  $side \
         VBNC   left  [expr {$out_y + 14.875}] $side \
         INN    right $input(INN)              $right_in \
