@@ -28,10 +28,10 @@ signoff/amidra_drawn.toml).
      - Area (um2)
      - Contents
    * - amidra_bias
-     - 57.5 x 32.4
-     - 1863
+     - 57.5 x 30.0
+     - 1725
      - reference mirror, range segments and switches, source and cascode
-       lines, VBPC capacitor, RNG inverters
+       lines, VBPC capacitor, RNG and EN inverters, power-down clamps
    * - amidra_core
      - 68.0 x 133.2
      - 9098
@@ -89,9 +89,31 @@ The matched groups are drawn as follows.
 
 C_out is a 54 x 54 um plate over the output stage and a 26 x 26 um plate over
 the load, whose section has no met3 or met4 of its own. The top plates are
-joined on met4. The 32 x 32 um VBPC capacitor lies over the whole bias block,
-centred on the mirror array, with its bottom plate on VDD. It stands 2.4 um
-above the block's VDD rail, into free space of the top cell.
+joined on met4. The 40 x 25.6 um VBPC capacitor lies over the bias block,
+centred on its height, with its bottom plate on VDD. Its met3 stays 1 um
+below the block's VDD rail, because the top cell lays that rail on the
+core's VDD rail.
+
+In amidra_bias the mirror array fills the lower half, with an NMOS band and
+an n-well band above it and a channel of met1 tracks between the two bands.
+The IBIAS clamp sits at the left end of the NMOS band, beside the IBIAS bus.
+The enable decode and the clamps of VBP, VBPC, VBN and VBNC sit right of the
+cascode diodes, each NMOS below its PMOS. No device, well or diffusion comes
+within 0.5 um of the left, right or bottom edge. The block's edge ports are
+met2 stubs at the heights below, measured from its bottom edge, and the
+script exports them to the top cell as bias_pin and the outline as
+bias_size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Port and height (um)
+   * - left
+     - IBIAS 6.45, EN 19.2, RNG 22.0
+   * - right
+     - VBP 18.8, VBN 20.0, VBPC 21.2, VBNC 22.4, FAST 23.6, FAST_B 24.8,
+       PD 26.0, PD_B 27.2
 
 3. Top cell
 -----------

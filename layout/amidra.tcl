@@ -194,7 +194,7 @@ proc bias_mid {instance} {
 }
 
 proc draw_bias {} {
-    global placed core
+    global placed core bias_size bias_pin
 
     # ------------------------------------------------------------------------
     # Device cells
@@ -210,11 +210,16 @@ proc draw_bias {} {
     device bias_switch    $nfet {w 1    l 0.5        botc 0 guard 0} nfet
     device bias_switch2   $nfet {w 1    l 0.5  nf 2  botc 0 guard 0} nfet
     device bias_invn      $nfet {w 0.42 l 0.15       botc 0 guard 0} nfet
+    device bias_pdn       $nfet {w 0.42 l 0.5        botc 0 guard 0} nfet
     device bias_stack     $pfet {w 8    l 1    nf 6  topc 0 guard 0} pfet
     device bias_casp_lo   $pfet {w 2.2  l 8          topc 0 guard 0} pfet
     device bias_casp_hi   $pfet {w 0.55 l 1.5        topc 0 guard 0} pfet
     device bias_invp      $pfet {w 1    l 0.15       topc 0 guard 0} pfet
-    device bias_casp_c    sky130_fd_pr__cap_mim_m3_1 {w 32 l 32} mimcap
+    device bias_pdp       $pfet {w 1    l 0.5        topc 0 guard 0} pfet
+    device bias_clamp_p   $pfet {w 1    l 0.5  nf 2  topc 0 guard 0} pfet
+
+    # 40 x 25.6 keeps the 1024 um2 of the plate within the block's height
+    device bias_casp_c    sky130_fd_pr__cap_mim_m3_1 {w 40 l 25.6} mimcap
 
     # A copy left on disk by an earlier build is cleared before drawing.
     load amidra_bias
@@ -236,8 +241,10 @@ proc draw_bias {} {
     set array_w    [expr {22 * 2 + 21 * ([pitch 2] - 2)}]
     set ring_right [expr {$array_x + $array_w + 0.7}]
 
-    # substrate taps below, between and above the two row pairs
-    set tap0 0.5
+    # Substrate taps below, between and above the two row pairs. The bottom
+    # one is raised to 0.6, so that its diffusion stays 0.5 um inside the
+    # outline.
+    set tap0 0.6
     set tap1 6.605
     set tap2 12.415
 
@@ -247,20 +254,24 @@ proc draw_bias {} {
     set ptop   28.85
     set well   {1.5 19.85 42.3 29.5}
 
-    # channel between the bands, met1 tracks
+    # Channel between the bands, met1 tracks. EN and PD_B share one, EN left
+    # of the enable decode and PD_B right of it.
     array set track {
         FAST 15.7  FAST_B 16.2  VBN 16.7  VBNC 17.2
         VBP  17.7  VBPC   18.2  CDSEG 18.7
+        EN   19.2  PD_B   19.2  PD    19.7
     }
 
     # right-hand column: met1 buses from the array into the range switches,
     # then met2 verticals out to the ports
     array set bus {B 54.09  C 54.88  S 55.78  P 56.57}
     array set column {
-        FAST_B 52.2  FAST 52.8  VBNC 53.4  VBPC 54.09  VBN 55.2  VBP 56.57
+        PD_B 51.0  PD   51.6  FAST_B 52.2  FAST 52.8
+        VBNC 53.4  VBPC 54.09 VBN    55.2  VBP  56.57
     }
     array set port_y {
-        VBP 18.8  VBN 20.8  VBPC 22.8  VBNC 24.8  FAST 26.8  FAST_B 28.8
+        VBP  18.8  VBN  20.0  VBPC   21.2  VBNC 22.4
+        FAST 23.6  FAST_B 24.8  PD   26.0  PD_B 27.2
     }
 
     # FAST drop to the switch gates, between buses B and C
@@ -268,6 +279,7 @@ proc draw_bias {} {
 
     # left-hand column
     set ibias_x  0.6
+    set ibias_y  6.45
     set rng_x    2.2
     set rng_y    22.0
     set fast_b_x 3.7
@@ -389,28 +401,37 @@ proc draw_bias {} {
     vwire m1 $ring_left $tap0 $tap2 0.23
 
     # The top tap runs on under the range switches without met1, which the
-    # buses cross there.
-    area [expr {$ring_right + 0.4}] [expr {$tap2 - 0.085}] [expr {$width - 0.5}] [expr {$tap2 + 0.085}]
+    # buses cross there. Its area stops 0.62 um short of the right edge,
+    # because subconn_draw grows the diffusion by 0.12 um.
+    area [expr {$ring_right + 0.4}] [expr {$tap2 - 0.085}] [expr {$width - 0.62}] [expr {$tap2 + 0.085}]
     sky130::subconn_draw
     rect psd $ring_right [expr {$tap2 - 0.085}] [expr {$ring_right + 0.5}] [expr {$tap2 + 0.085}]
     rect li  $ring_right [expr {$tap2 - 0.085}] [expr {$ring_right + 0.5}] [expr {$tap2 + 0.085}]
 
     # ------------------------------------------------------------------------
-    # NMOS band: decode, sink diode, VBNC diodes, range switches
+    # NMOS band: decode, sink diode, VBNC diodes, clamps, range switches
     # ------------------------------------------------------------------------
 
+    # The IBIAS clamp sits by the IBIAS bus, left of the range decode. The
+    # enable decode and the clamps of the bias lines sit in both bands right
+    # of the VBNC and VBPC diodes, with each NMOS under its PMOS.
+    bias_put bias_switch  clamp_ib  0.95  [expr {$ntop - 1}]
     bias_put bias_invn    inv_b_n   2.825 [expr {$ntop - 0.42}]
     bias_put bias_invn    inv_n     4.325 [expr {$ntop - 0.42}]
     bias_put bias_sink    sink_d    6.0   [expr {$ntop - 2}]
     bias_put bias_casn_lo casn_d_lo 9.5   [expr {$ntop - 0.42}]
     bias_put bias_casn_hi casn_d_hi 19.0  [expr {$ntop - 1.1}]
     bias_put bias_switch  casn_d_sw 28.5  [expr {$ntop - 1}]
+    bias_put bias_pdn     pd_n      36.5  [expr {$ntop - 0.42}]
+    bias_put bias_pdn     pdb_n     38.1  [expr {$ntop - 0.42}]
+    bias_put bias_switch2 clamp_n   39.6  [expr {$ntop - 1}]
     bias_put bias_switch2 casp_sw   [expr {$bus(B) - 0.645}] [expr {$ntop - 1}]
     bias_put bias_switch  master_sw [expr {$bus(S) + 0.145}] [expr {$ntop - 1}]
 
     # sources down to the tap row
     foreach {instance l k} {
-        inv_b_n 0.15 1  inv_n 0.15 0  sink_d 2 1  casn_d_lo 8 1  casn_d_hi 8 0
+        clamp_ib 0.5 1  inv_b_n 0.15 1  inv_n 0.15 0  sink_d 2 1  casn_d_lo 8 1
+        casn_d_hi 8 0   pd_n 0.5 1      pdb_n 0.5 0   clamp_n 0.5 1
     } {
         vwire m1 [strip $instance $l $k] [lindex $placed($instance) 1] $tap2 0.23
     }
@@ -450,6 +471,9 @@ proc draw_bias {} {
     bias_put bias_stack   stack_b   15.0  [expr {$ptop - 8}]
     bias_put bias_casp_lo casp_d_lo 24.0  [expr {$ptop - 2.2}]
     bias_put bias_casp_hi casp_d_hi 33.5  [expr {$ptop - 0.55}]
+    bias_put bias_pdp     pd_p      36.5  [expr {$ptop - 1}]
+    bias_put bias_pdp     pdb_p     38.1  [expr {$ptop - 1}]
+    bias_put bias_clamp_p clamp_p   39.6  [expr {$ptop - 1}]
 
     # n-well ring, tapped to VDD along its top
     lassign $well wx1 wy1 wx2 wy2
@@ -461,7 +485,7 @@ proc draw_bias {} {
     # sources up to the ring
     foreach {instance l k} {
         inv_b_p 0.15 1  inv_p 0.15 0  stack_a 1 3  stack_b 1 0  stack_b 1 1
-        casp_d_lo 8 1  casp_d_hi 1.5 0
+        casp_d_lo 8 1  casp_d_hi 1.5 0  pd_p 0.5 1  pdb_p 0.5 0  clamp_p 0.5 1
     } {
         vwire m1 [strip $instance $l $k] $ptop $wy2 0.23
     }
@@ -520,6 +544,32 @@ proc draw_bias {} {
     vwire m2 $x $nlow $plow
 
     # ------------------------------------------------------------------------
+    # Enable decode and clamps
+    # ------------------------------------------------------------------------
+
+    # EN into pd and PD into pdb, drawn as the range decode. The clamp gates
+    # take PD through the gate of pdb_n and PD_B from a riser right of the
+    # PMOS clamps.
+    set enable_nlow   [bias_mid pd_n]
+    set enable_plow   [bias_mid pd_p]
+    set enable_gate_p [lindex [gates pd_p 0.32] 1]
+    set en_x          [expr {[strip pd_n 0.5 0] - 0.46}]
+    set pd_gate_x     [expr {([strip pd_n 0.5 1] + [strip pdb_n 0.5 0]) / 2.0}]
+    set pd_b_x        [expr {[strip clamp_p 0.5 2] + 0.46}]
+    foreach {instance gate x} [list pd_n  $ngate $en_x       pd_p  $enable_gate_p $en_x \
+                                    pdb_n $ngate $pd_gate_x  pdb_p $enable_gate_p $pd_gate_x] {
+        bias_reach $instance 0.5 0 $gate $x
+    }
+    bias_reach clamp_n 0.5 1 $ngate [finger pdb_n 0.5 0]
+    bias_reach clamp_p 0.5 0 $enable_gate_p $pd_b_x
+    bias_reach clamp_ib 0.5 0 $ngate [finger clamp_ib 0.5 0]
+
+    # IBIAS bus up to its clamp
+    set y [bias_mid clamp_ib]
+    via1 [strip clamp_ib 0.5 0] $y
+    vwire m2 $ibias_x [tcl::mathfunc::max {*}$ibias_ends] $y 0.3
+
+    # ------------------------------------------------------------------------
     # Channel: risers in met2, tracks in met1
     # ------------------------------------------------------------------------
 
@@ -538,6 +588,16 @@ proc draw_bias {} {
         CDSEG  [strip casp_d_hi 1.5 1]    [list [bias_mid casp_d_hi]] \
         FAST   $gate_x                    [list $ngate] \
         CDSEG  $cdseg_x                   [list [bias_mid casp_sw]] \
+        PD     [finger clamp_ib 0.5 0]    [list $ngate] \
+        EN     $en_x                      [list $ngate $enable_gate_p] \
+        PD     [strip pd_n 0.5 0]         [list $enable_nlow $enable_plow] \
+        PD     $pd_gate_x                 [list $ngate $enable_gate_p] \
+        PD_B   [strip pdb_n 0.5 1]        [list $enable_nlow $enable_plow] \
+        PD_B   $pd_b_x                    [list $enable_gate_p] \
+        VBNC   [strip clamp_n 0.5 0]      [list [bias_mid clamp_n]] \
+        VBN    [strip clamp_n 0.5 2]      [list [bias_mid clamp_n]] \
+        VBPC   [strip clamp_p 0.5 0]      [list [bias_mid clamp_p]] \
+        VBP    [strip clamp_p 0.5 2]      [list [bias_mid clamp_p]] \
     ]
     bias_reach casn_d_sw 0.5 0 $ngate $gate_x
 
@@ -549,11 +609,15 @@ proc draw_bias {} {
         via1 $x $track($net)
         lappend reach($net) $x
     }
-    foreach net {FAST_B VBN VBNC VBP VBPC FAST} {
+    foreach net {FAST_B VBN VBNC VBP VBPC FAST PD PD_B} {
         via1 $column($net) $track($net)
         lappend reach($net) $column($net)
     }
     lappend reach(FAST) $fast_drop
+
+    # EN comes in from its port on the left edge
+    via1 $ibias_x $track(EN)
+    lappend reach(EN) $ibias_x
     foreach net [array names reach] {
         hwire m1 $track($net) [tcl::mathfunc::min {*}$reach($net)] \
                               [tcl::mathfunc::max {*}$reach($net)] 0.3
@@ -568,10 +632,10 @@ proc draw_bias {} {
         via1 $column($net) $y
         vwire m2 $column($net) $y $port_y($net)
     }
-    foreach net {FAST_B FAST VBNC VBN} {
+    foreach net {FAST_B FAST VBNC VBN PD PD_B} {
         vwire m2 $column($net) $track($net) $port_y($net)
     }
-    foreach net {VBP VBN VBPC VBNC FAST FAST_B} {
+    foreach net {VBP VBN VBPC VBNC FAST FAST_B PD PD_B} {
         rect m2 [expr {$column($net) - 0.13}] [expr {$port_y($net) - 0.15}] \
                 $width [expr {$port_y($net) + 0.15}]
     }
@@ -580,14 +644,15 @@ proc draw_bias {} {
     # VBPC capacitor
     # ------------------------------------------------------------------------
 
-    # The plate covers the block, centred on the mirror array, and stands
-    # 2.4 um above the VDD rail. It is flipped so that the contact strip of
-    # the bottom plate is on the left and the top plate leaves to the right on
-    # met4 for the VBPC port. A met3 tab takes the bottom plate to VDD.
+    # The plate is centred on the block's height, which keeps its met3 1 um
+    # clear of the VDD rail, because the top cell lays that rail on the
+    # core's VDD rail. It is flipped so that the contact strip of the bottom
+    # plate is on the left and the top plate leaves to the right on met4 for
+    # the VBPC port. A met3 tab takes the bottom plate to VDD.
     set vbpc_x 55.5
     lassign $core(bias_casp_c) cx1 cy1 cx2 cy2
-    set plate_x [expr {44.0 + $cx1}]
-    set plate_y [expr {0.2 - $cy1}]
+    set plate_x [expr {48.0 + $cx1}]
+    set plate_y [expr {($height - $cy1 - $cy2) / 2.0}]
     box values 0 0 0 0
     getcell bias_casp_c h child 0 0 parent [format %.3fum $plate_x] [format %.3fum $plate_y]
     identify casp_c
@@ -601,7 +666,7 @@ proc draw_bias {} {
             [expr {$vbpc_x + 0.3}] [expr {$port_y(VBPC) + 0.3}]
 
     set x [expr {$plate_left - 2.5}]
-    rect m3 [expr {$x - 0.17}] [expr {$height - 1.0}] [expr {$plate_left - 1.5}] $height
+    rect m3 [expr {$x - 0.17}] [expr {$plate_y + $cy2 - 1.0}] [expr {$plate_left - 1.5}] $height
     stack $x [expr {$height - 0.5}]
 
     # ------------------------------------------------------------------------
@@ -611,12 +676,19 @@ proc draw_bias {} {
     rect m1 0 0 $width 1.0
     rect m1 0 [expr {$height - 1.0}] $width $height
 
+    # outline and edge port heights for the top cell
+    array set bias_size [list width $width height $height]
+    array set bias_pin [array get port_y]
+    array set bias_pin [list IBIAS $ibias_y RNG $rng_y EN $track(EN)]
+
     set index 1
     pin_rect VDD m1 0 [expr {$height - 1.0}] 1.0 $height $index
     pin_rect VSS m1 0 0 1.0 1.0 [incr index]
-    pin_rect IBIAS m2 0 6.3 0.75 6.6 [incr index]
-    pin_rect RNG m2 0 [expr {$rng_y - 0.15}] 0.75 [expr {$rng_y + 0.15}] [incr index]
-    foreach net {VBP VBN VBPC VBNC FAST FAST_B} {
+    foreach net {IBIAS RNG EN} {
+        pin_rect $net m2 0 [expr {$bias_pin($net) - 0.15}] \
+                         0.75 [expr {$bias_pin($net) + 0.15}] [incr index]
+    }
+    foreach net {VBP VBN VBPC VBNC FAST FAST_B PD PD_B} {
         pin_rect $net m2 [expr {$width - 0.75}] [expr {$port_y($net) - 0.15}] \
                          $width [expr {$port_y($net) + 0.15}] [incr index]
     }
@@ -1740,7 +1812,7 @@ proc track {x x1 y1 y2 x2} {
 }
 
 proc draw_top {} {
-    global core_size core_pin
+    global core_size core_pin bias_size bias_pin
 
     draw_bias
     draw_core
@@ -1749,7 +1821,7 @@ proc draw_top {} {
     # tracks to the left edge of the core
     set bias_y  45.0
     set channel 12.0
-    set core_x  [expr {57.5 + $channel}]
+    set core_x  [expr {$bias_size(width) + $channel}]
     set width   [expr {$core_x + $core_size(width) + 4.0}]
 
     load amidra
@@ -1760,17 +1832,17 @@ proc draw_top {} {
     # Bias and range lines
     # ------------------------------------------------------------------------
 
-    set bias_pin [dict create VBP 18.8 VBN 20.8 VBPC 22.8 VBNC 24.8 FAST 26.8 FAST_B 28.8]
-    set x [expr {57.5 + 1.5}]
+    set x [expr {$bias_size(width) + 1.5}]
     foreach net {VBP VBN VBPC VBNC FAST FAST_B} {
-        track $x 57.5 [expr {$bias_y + [dict get $bias_pin $net]}] $core_pin($net) $core_x
+        track $x $bias_size(width) [expr {$bias_y + $bias_pin($net)}] $core_pin($net) $core_x
         set x [expr {$x + 1.2}]
     }
 
     # supplies: the bias rails drop to the load's rails of the core
+    set bias_vdd [expr {$bias_y + $bias_size(height) - 0.5}]
     foreach {y1 y2} [list [expr {$bias_y + 0.5}] $core_size(load_vss) \
-                          [expr {$bias_y + 29.5}] $core_size(load_vdd)] {
-        hwire m1 $y1 57.5 [expr {$x + 0.2}] 1.0
+                          $bias_vdd $core_size(load_vdd)] {
+        hwire m1 $y1 $bias_size(width) [expr {$x + 0.2}] 1.0
         stack $x $y1
         vwire m3 $x $y1 $y2 0.6
         stack $x $y2
@@ -1793,14 +1865,14 @@ proc draw_top {} {
 
     set index 0
     foreach {name x1 y x2} [list \
-        IBIAS 0.0 [expr {$bias_y + 6.45}]  0.75 \
-        RNG   0.0 [expr {$bias_y + 22.0}]  0.75 \
+        IBIAS 0.0 [expr {$bias_y + $bias_pin(IBIAS)}] 0.75 \
+        RNG   0.0 [expr {$bias_y + $bias_pin(RNG)}]   0.75 \
         INP   $core_x $core_pin(INP) 0.0 \
         INN   [expr {$right - 1.5}] $core_pin(INN) $width \
         OUT   [expr {$right - 1.5}] $core_pin(OUT) $width] {
         edge_port $name $y $x1 $x2 [incr index]
     }
-    foreach {name y} [list VSS [expr {$bias_y + 0.5}] VDD [expr {$bias_y + 29.5}]] {
+    foreach {name y} [list VSS [expr {$bias_y + 0.5}] VDD $bias_vdd] {
         pin_rect $name m1 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}] [incr index]
     }
     port VDD use power

@@ -82,7 +82,7 @@ Xcasp_d_lo VBPC       VBPC VDD  VDD sky130_fd_pr__pfet_01v8 w=2.2  l=8   ad=0.63
 * capacitor holds VBPC against the kick of M7c and M8c on the rising edge.
 Xcasp_d_hi casp_d_seg VBPC VDD  VDD sky130_fd_pr__pfet_01v8 w=0.55 l=1.5 ad=0.16  as=0.16  pd=1.68  ps=1.68    $ carries most of Ib/4 in the fast range
 Xcasp_d_sw casp_d_seg FAST VBPC VSS sky130_fd_pr__nfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58    $ L=0.5 keeps off leakage low
-Xcasp_c    VBPC       VDD           sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                          $ about 2 pF
+Xcasp_c    VBPC       VDD           sky130_fd_pr__cap_mim_m3_1 w=40 l=25.6                                        $ about 2 pF
 
 * VBNC
 Xcasn_p1   casn_mid1  VBP  VDD        VDD sky130_fd_pr__pfet_01v8 w=8    l=1   ad=2.32   as=2.32   pd=16.58 ps=16.58   $ copy of a core source
