@@ -36,11 +36,11 @@ XSMP  out    top aux 0 aux 0 vpreset sar_sampler cload={cload}
 CWVBP  vbp    0 7f
 CWVBN  vbn    0 7f
 CWVBPC vbpc   0 5f
-CWVBNC vbnc   0 3f
-CWFS   fast   0 3f
-CWFSB  fast_b 0 4f
-CWGDA  gd_a   0 2f
-CWGDB  gd_b   0 2f
+CWVBNC vbnc   0 4f
+CWFS   fast   0 2f
+CWFSB  fast_b 0 3f
+CWGDA  gd_a   0 3f
+CWGDB  gd_b   0 3f
 
 * ----------------------------------------------------------------------------
 * Tian probes, each a series voltage and a shunt current on the M4 gate side
