@@ -27,14 +27,17 @@ Features:
   range (tt)
 * 1.6 to 1.98 V supply, -40 to 85 C, 0.75 to 1.05 V signal range
 * 1 uA reference current, every bias derived from it
-* 141.5 x 133.2 um (18888 um2) drawn in Magic from the PDK's generators
+* power-down pin EN: 0.6 nA with EN low (tt), awake within 1.8 us (fast
+  range) and 7.8 us (low-power range) at every corner
+* 80.7 x 162.2 um (13090 um2) drawn in Magic from the PDK's generators, with
+  a LEF abstract
 * continuous-time Verilog-A model for OpenVAF, fitted to the transistors at
   each corner
 
 2. Pins
 =======
 
-The cell has seven pins.
+The cell has eight pins.
 
 +-------+-----------+------------------------------+-----------------------------------+
 | Pin   | Direction | Level                        | Function                          |
@@ -53,19 +56,23 @@ The cell has seven pins.
 +-------+-----------+------------------------------+-----------------------------------+
 | OUT   | output    | 0.75 to 1.05 V               | drives the sampling switch        |
 +-------+-----------+------------------------------+-----------------------------------+
+| EN    | input     | VSS or VDD                   | high: on, low: power-down         |
++-------+-----------+------------------------------+-----------------------------------+
 
 3. Block diagram
 ================
 
 The bias block derives every bias line and the range controls from IBIAS and
-RNG. The core holds the input stage, the load and the output stage, with the
-output capacitor C_out on OUT.
+RNG, and decodes EN into the power-down lines PD and PD_B. The core holds the
+input stage, the load and the output stage, with the output capacitor C_out
+on OUT, and the power-down clamps of its own nodes.
 
 ::
 
                  +--------------+  VBP VBN VBPC VBNC   +------------------------------------+
  IBIAS (1 uA) -->| amidra_bias  |--------------------->| amidra_core                        |
  RNG ----------->| range decode |  FAST FAST_B ------->|                                    |
+ EN ------------>| clamps       |  PD PD_B ----------->|  clamps on G_A, G_B, C, M5 drains  |
                  +--------------+                      |  INP -> FVF a --X_a--> source of M2 |
                                                        |  INN -> FVF b --X_b--> source of M1 |
  INP ------------------------------------------------->|  M1 (INP), M2 (INN) -> A, B        |
@@ -158,7 +165,17 @@ in section 5.1, unless it is marked schematic or model.
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
 | Load resistance A to C, low-power | C within 50 mV           | 84.0   | 93.8   | 108.6   | kOhm | schematic |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Model settling error              | fast range, each corner  | 3.3    | 7.9    | 11.9    | %    | model     |
+| Model settling error              | fast range, each corner  | 3.0    | 7.6    | 12.0    | %    | model     |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Supply current, EN low            | both ranges, IBIAS on or | 0.0002 | 0.0006 | 0.054   | uA   | extracted |
+|                                   | open                     |        |        |         |      |           |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Wake time, fast range             | EN rising to 0.3 mV      | 1.28   | 1.43   | 1.75    | us   | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Wake time, low-power              | EN rising to 0.3 mV      | 4.88   | 5.69   | 7.78    | us   | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Supply current, EN high, IBIAS    | not a supported state,   | 0.0007 | 1.50   | 1.67    | uA   | extracted |
+| open                              | both ranges              |        |        |         |      |           |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
 
 Where a row spans several loads or levels, the typical figure is the one at
@@ -173,7 +190,12 @@ noise analysis, so this is an estimate of the noise that the sampling
 capacitor holds. The acquisition error compares each 300 ns acquisition with
 a 3 us acquisition of the same level after the same preset, in LSB of
 0.293 mV. The load resistance rows drive a schematic copy of the load, which
-is not drawn on its own.
+is not drawn on its own. The off testbench (bench/off.spice) holds EN low
+for 4 us with the sampling switch closed, averages the VDD pin current from
+1 us to the end of that interval, and then raises EN. The wake time runs from
+EN rising to the last exit of OUT from 0.3 mV around its own final value.
+With IBIAS open it prints the VDD pin current 8 us (fast) or 24 us
+(low-power) after EN rises instead.
 
 5.1 Runs
 --------
@@ -212,6 +234,12 @@ simulations of the extracted layout, except where the caption says model.
 .. figure:: plots/amidra_supply.png
 
    VDD pin current and load current during the fast step at tt
+   (scripts/plots.tcl).
+
+.. figure:: plots/amidra_wake.png
+
+   Wake from power-down at tt, both ranges: the distance of OUT from its
+   final value and the VDD pin current, averaged over two time steps
    (scripts/plots.tcl).
 
 .. figure:: plots/amidra_ron.png
@@ -261,6 +289,26 @@ bootstrap of the function testbench held the gate at least 1.54 V above the
 input on the extraction. With the switch open the buffer stays stable on its
 own C_out (phase margin at least 51 deg).
 
+7.4 Power-down
+--------------
+
+EN high turns the buffer on. With EN low every mirror gate and bias line is
+clamped, node C and the gates of both M4 are held, and a series switch opens
+the drain of each level shifter, so the VDD pin draws only leakage: at most
+0.054 uA over the corners (ff_hot) and 0.0006 uA at tt, with IBIAS
+delivering or open. IBIAS may keep sinking its 1 uA, which then flows to VSS
+through the clamp on the IBIAS node, and OUT floats, so the SAR's sampling
+switch should be open. After EN rises, with RNG held, OUT is within 0.3 mV
+of its final value after at most 1.75 us in the fast range and 7.78 us in
+the low-power range (ss_cold is slowest). The VBPC line sets most of that
+time, because it is held at VDD in power-down and falls by about 1.1 V at
+Ib / 4 into its 2 pF hold capacitor on wake. Raise EN at least 3 us (fast)
+or 15 us (low-power) before an acquisition.
+
+EN high with IBIAS open is not a supported state. The buffer then drew 1.44
+to 1.67 uA at tt and ff_hot and under 0.02 uA at ss_cold and ss_hot, with
+OUT at neither INP nor a defined level.
+
 8. Behavioural model
 ====================
 
@@ -281,8 +329,10 @@ while that current is larger than the law gives for the present input, as
 the transistors' current collapses faster than it builds up. OUT carries
 rout to mid-supply and cout to VSS. VDD draws iq plus ksrc times the sourced
 current and ksnk times the sunk one, and the currents scale with the
-reference current at IBIAS. Cross, timer, transition, idtmod and absdelay are
-not used.
+reference current at IBIAS. EN blends in the same way as RNG: with EN low
+the output stage and rout carry no current, OUT floats with only a 1 TOhm
+leak to VSS, IBIAS sees 5 kOhm to VSS, and VDD draws iq_off. Cross, timer,
+transition, idtmod and absdelay are not used.
 
 The parameters below were fitted at tt by the model testbench in the
 sign-off run of section 5.1.
@@ -310,6 +360,8 @@ sign-off run of section 5.1.
 +-------------+----------------------------------------------+------------+------------+-------+
 | vos         | systematic input offset (transfer)           | 50         |            | uV    |
 +-------------+----------------------------------------------+------------+------------+-------+
+| iq_off      | supply current with EN low (off testbench)   | 0.62       | 0.53       | nA    |
++-------------+----------------------------------------------+------------+------------+-------+
 
 8.2 Fitting and accuracy
 ------------------------
@@ -332,21 +384,24 @@ at 10 pF and 0.9 V.
 +----------+---------------------+----------------+-----------+-------------------+
 | Corner   | Transistors (ns)    | Model (ns)     | Error (%) | Phase margin      |
 +==========+=====================+================+===========+===================+
-| tt       | 45.3                | 48.9           | 7.9       | 75.9 / 76.0 deg   |
+| tt       | 45.4                | 48.9           | 7.6       | 75.9 / 76.0 deg   |
 +----------+---------------------+----------------+-----------+-------------------+
-| ss_cold  | 91.5                | 80.6           | 11.9      | 77.8 / 77.8 deg   |
+| ss_cold  | 91.5                | 80.5           | 12.0      | 77.8 / 77.8 deg   |
 +----------+---------------------+----------------+-----------+-------------------+
-| ss_hot   | 59.2                | 64.0           | 8.0       | 75.7 / 75.7 deg   |
+| ss_hot   | 59.3                | 64.0           | 7.9       | 75.7 / 75.7 deg   |
 +----------+---------------------+----------------+-----------+-------------------+
-| ff_hot   | 46.5                | 48.1           | 3.3       | 76.1 / 76.1 deg   |
+| ff_hot   | 46.6                | 48.0           | 3.0       | 76.1 / 76.1 deg   |
 +----------+---------------------+----------------+-----------+-------------------+
 
 The small-step overshoot (2 mV at 0.9 V) is under 0.1 % for both in the
 fast range. In the low-power range, which no row compares, the model's
-settling differs from the transistors' by 6.7 % at tt and by up to 40 % at
-ss_cold, and its small-step overshoot is about 1 % higher. The model does
-not carry noise, mismatch, temperature (it is fitted at each corner), the
-transient of a range change or the behaviour outside the signal range.
+settling differs from the transistors' by 7.0 % at tt and by up to 40 % at
+ss_cold, and its small-step overshoot is about 1 % higher. The model
+testbench also runs the off testbench's power-down interval on both, and the
+model's supply current with EN low equals the transistors' at every corner,
+as it is fitted to it. The model does not carry noise, mismatch, temperature
+(it is fitted at each corner), the transient of a range change or of a wake,
+or the behaviour outside the signal range.
 
 8.3 Replay
 ----------
@@ -379,12 +434,13 @@ through a subcircuit with the cell's pins:
   .endc
 
   .model amidra_model amidra_va iq_fast=104.4u gm_fast=1.066m ...
-  .subckt amidra VDD VSS IBIAS RNG INP INN OUT
-  NDUT VDD VSS IBIAS RNG INP INN OUT amidra_model
+  .subckt amidra VDD VSS IBIAS RNG INP INN OUT EN
+  NDUT VDD VSS IBIAS RNG INP INN OUT EN amidra_model
   .ends amidra
 
 The model testbench writes the fitted card of each corner as model.spice in
 its run folder (build/signoff/amidra/spec/model/CORNER/), ready to include.
+Tie EN to VDD where the model stands in for a buffer that is always on.
 
 9. Layout
 =========
@@ -396,12 +452,21 @@ matches its schematic in netgen's LVS. The areas are the sign-off's figures.
 +-------------+---------------+------------+
 | Cell        | Size (um)     | Area (um2) |
 +=============+===============+============+
-| amidra_bias | 57.5 x 32.4   | 1863       |
+| amidra_bias | 57.5 x 30.0   | 1725       |
 +-------------+---------------+------------+
 | amidra_core | 68.0 x 133.2  | 9098       |
 +-------------+---------------+------------+
-| amidra      | 141.5 x 133.2 | 18888      |
+| amidra      | 80.7 x 162.2  | 13090      |
 +-------------+---------------+------------+
+
+The bias block lies over the core, turned by 180 degrees, so that the two
+share the VDD rail between them. The sign-off holds the top cell to at most
+14,000 um2. ``make layout`` also writes the LEF abstract
+build/layout/amidra.lef, with every pin on its own metal and the rest of the
+cell as obstruction, and the sign-off's lef check holds it to the layout.
+INP is on the left edge, and IBIAS, RNG, EN, INN and OUT are on the right
+edge, all on met2. VDD is the met1 rail that the two blocks share, and VSS
+the bias block's met1 rail along the top edge.
 
 .. figure:: amidra_layout.png
 

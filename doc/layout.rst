@@ -38,13 +38,12 @@ signoff/amidra_drawn.toml).
      - input section (quad and both FVFs), load section, output section,
        both plates of C_out, supply straps
    * - amidra
-     - 141.5 x 133.2
-     - 18888
+     - 80.7 x 162.2
+     - 13090
      - both leaves, the channel of bias and range lines, the FVF joins,
        supplies and pins
 
-The whole buffer takes 18888 um2 against a target of 150 x 150 um
-(22500 um2).
+The whole buffer takes 13090 um2 against a bound of 14,000 um2.
 
 2. Floor plan and matching
 --------------------------
@@ -126,14 +125,21 @@ bias_size.
 3. Top cell
 -----------
 
-amidra_bias sits left of the core. Its right edge carries VBP, VBN, VBPC,
-VBNC, FAST and FAST_B on met2, which cross a 12 um channel on met3 tracks to
-the left edge of the core. Two more tracks drop the bias block's rails to the
-load's rails in the core. Each FVF loop is closed in the top cell by a met3
-track from GD_A to G_A on the left of the core and from GD_B to G_B on the
-right. IBIAS and RNG are pinned on the left edge, INP on the left edge and
-INN and OUT on the right edge, all on met2, and VDD and VSS on the bias
-block's rails.
+amidra_bias sits over the core, turned by 180 degrees, so that its VDD rail
+lies on the core's top VDD rail and the two blocks share it. Its line ports
+(VBP, VBN, VBPC, VBNC, FAST, FAST_B, PD and PD_B) then face left, where met2
+stubs reach a channel of met3 tracks at a 0.8 um pitch that runs down the
+left of the core to the core's own edge ports. One more track takes the bias
+block's VSS rail, now along the top edge of the cell, down to the VSS rail of
+the output section. Each FVF loop is closed in the top cell by a met3 track
+from GD_A to G_A on the left of the core and from GD_B to G_B on the right.
+INP is pinned on the left edge, and IBIAS, RNG and EN (facing right after
+the turn), INN and OUT on the right edge, all on met2. VDD and VSS are pinned
+on the shared rail and on the bias block's VSS rail. The top cell measures
+80.7 x 162.2 um (13090 um2), against a bound of 14,000 um2 in the drawn
+cells' sign-off, and ``make layout`` writes its LEF abstract to
+build/layout/amidra.lef with ``lef write -hide``, so that everything but the
+pins is obstruction.
 
 4. Checks
 ---------

@@ -15,7 +15,7 @@ set ranges {
     fast  1  "fast range"
     lp    0  "low-power range"
 }
-set plots {step loop transfer supply ron noise layout}
+set plots {step loop transfer supply wake ron noise layout}
 
 # settling band of the step bench, 0.1 % of the 300 mV step
 set band_mv 0.3
@@ -636,6 +636,73 @@ proc plot_noise {} {
 }
 
 # ----------------------------------------------------------------------------
+# Wake from power-down
+# ----------------------------------------------------------------------------
+
+# the second transient of the off testbench, where EN rises at on_time
+set wake_lines {
+    "set wr_singlescale"
+    "wrdata wave.txt v(out) i(vdd)"
+    "echo plot_on_time = $&on_time"
+}
+
+# time from EN rising (us), distance from the final value (mV) and the VDD
+# pin current (uA). The current is averaged over two samples, because the
+# trapezoidal rule makes the current of the supply-side capacitors alternate
+# from one time step to the next.
+proc wake_file {name} {
+    set log [read_text $::work/$name/wave/run.log]
+    if {![regexp -line {^plot_on_time = (\S+)} $log -> start]
+            || ![string is double -strict $start]} {
+        error "no EN rising time in $::work/$name/wave/run.log"
+    }
+    set rows [read_rows $::work/$name/wave/wave.txt 3]
+    set final [lindex $rows end 1]
+    set lines {}
+    set previous ""
+    foreach row $rows {
+        lassign $row time out supply
+        if {$time >= $start - 0.2e-6 && $previous ne ""} {
+            lappend lines [list [format %.5f [expr {($time - $start) * 1e6}]] \
+                [format %.6g [expr {max(abs($out - $final) * 1e3, 1e-5)}]] \
+                [format %.4f [expr {-($supply + $previous) / 2 * 1e6}]]]
+        }
+        set previous $supply
+    }
+    if {[llength $lines] < 20} {
+        error "fewer than 20 samples after EN rises in $name"
+    }
+    set path $::work/data/$name.txt
+    write_rows $path $lines
+    return $path
+}
+
+proc plot_wake {} {
+    set script [preamble 640 400]
+    append script "set multiplot layout 1,2 title \"Wake from power-down at tt, EN rising at 0\"\n"
+    append script "set xlabel \"Time from EN rising (µs)\"\nset key top right\n"
+    set style 1
+    set distance {}
+    set current {}
+    foreach {range level label} $::ranges {
+        set path [wake_file off_tt_$range]
+        lappend distance [format {"%s" using 1:2 with lines ls %d title "%s"} $path $style $label]
+        lappend current  [format {"%s" using 1:3 with lines ls %d title "%s"} $path $style $label]
+        incr style
+    }
+    lappend distance "$::band_mv with lines ls 9 notitle"
+    append script "set title \"Distance of OUT from its final value\"\n"
+    append script "set logscale y\nset format y \"10^{%L}\"\nset yrange \[1e-3:1e3\]\n"
+    append script "set ylabel \"|v(out) - final value| (mV)\"\nset xrange \[-0.2:12\]\n"
+    append script "plot [join $distance {, }]\n"
+    append script "set title \"VDD pin current, two-sample average\"\nunset logscale y\nset format y \"%g\"\nset yrange \[*:*\]\n"
+    append script "set ylabel \"Current (µA)\"\n"
+    append script "plot [join $current {, }]\n"
+    append script "unset multiplot\n"
+    gnuplot wake $script
+}
+
+# ----------------------------------------------------------------------------
 # Layout picture
 # ----------------------------------------------------------------------------
 
@@ -692,6 +759,11 @@ proc main {wanted} {
             supply {
                 step_run supply tt fast
             }
+            wake {
+                foreach {range level label} $::ranges {
+                    simulation wake off_tt_$range off tt --at rng=$level --at iopen=0 --samples 0
+                }
+            }
             loop {
                 foreach {range level label} $::ranges {
                     simulation loop loop_tt_$range loop tt --at rng=$level \
@@ -736,6 +808,11 @@ proc main {wanted} {
             }
             supply {
                 waveform supply step_tt_fast $::step_lines
+            }
+            wake {
+                foreach {range level label} $::ranges {
+                    waveform wake off_tt_$range $::wake_lines
+                }
             }
             loop {
                 foreach {range level label} $::ranges {

@@ -13,9 +13,10 @@ through two matched resistors. A large step drives the input pair far past
 its quiescent point, so the output current grows roughly with the square of
 the step while the quiescent current stays at a few Ib. The RNG pin selects a
 low-power range (Ib = 1.5 uA) for the time between conversions and a fast
-range (Ib = 12 uA) for acquisition. The datasheet is doc/datasheet.rst, and
-a continuous-time Verilog-A model (model/amidra.va) stands in for the
-transistors in system simulations.
+range (Ib = 12 uA) for acquisition. EN powers the buffer down: with EN low
+every branch is off and the supply current falls to leakage. The datasheet is
+doc/datasheet.rst, and a continuous-time Verilog-A model (model/amidra.va)
+stands in for the transistors in system simulations.
 
 ## 1. Block diagram
 
@@ -23,6 +24,7 @@ transistors in system simulations.
                  +--------------+  VBP VBN VBPC VBNC   +------------------------------------+
  IBIAS (1 uA) -->| amidra_bias  |--------------------->| amidra_core                        |
  RNG ----------->| range decode |  FAST FAST_B ------->|                                    |
+ EN ------------>| clamps       |  PD PD_B ----------->|  clamps on G_A, G_B, C, M5 drains  |
                  +--------------+                      |  INP -> FVF a --X_a--> source of M2 |
                                                        |  INN -> FVF b --X_b--> source of M1 |
  INP ------------------------------------------------->|  M1 (INP), M2 (INN) -> A, B        |
@@ -48,6 +50,13 @@ The top cell has the following ports.
 | INP   | input     | 0.75 to 1.05 V              | signal input                    |
 | INN   | input     | tied to OUT                 | feedback input                  |
 | OUT   | output    | 0.75 to 1.05 V              | drives the sampling switch      |
+| EN    | input     | VSS or VDD                  | 1 on, 0 power-down              |
+
+With EN low the IBIAS node and the NMOS bias lines are held at VSS, the PMOS
+bias lines and node C at VDD and the gates of both M4 at VSS, and a series
+pfet_01v8 opens the drain of each level shifter M5. IBIAS may keep sinking its
+reference current, which then flows to VSS, and OUT floats. EN high with
+IBIAS open is not a supported state.
 
 ## 2. Results
 
@@ -56,7 +65,7 @@ extracted layout, from the run of `signoff run signoff/amidra.toml` that
 `make test` made on this tree (2026-12-25), and beside it the worst figure
 over the corners on the schematic of the same sizes, from `signoff sim
 signoff/amidra.toml step loop fvf idle offset function headroom rload noise
---corner tt,ss_cold,ss_hot,ff_hot --schematic` (for the rows held at tt
+off --corner tt,ss_cold,ss_hot,ff_hot --schematic` (for the rows held at tt
 only, its tt figure). That schematic carries junction
 areas but no wire loads, because the extraction replaced them. The corners
 are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high),
@@ -66,39 +75,56 @@ settle_fast_1v45) gate nothing.
 
 | Row                  | Limit         | Unit | tt      | ss_cold | ss_hot  | ff_hot  | schematic |
 |----------------------|---------------|------|--------:|--------:|--------:|--------:|----------:|
-| settle_fast          | at most 300   | ns   |    45.3 |    91.5 |    59.2 |    46.5 |      79.5 |
-| settle_lp            | at most 2500  | ns   |   404.7 |   539.5 |   589.3 |   433.8 |     483.6 |
+| settle_fast          | at most 300   | ns   |    45.4 |    91.5 |    59.3 |    46.6 |      79.5 |
+| settle_lp            | at most 2500  | ns   |   404.8 |   539.6 |   589.1 |   433.9 |     483.6 |
 | iq_fast              | at most 130   | uA   |   104.4 |         |         |         |     109.7 |
 | iq_lp                | at most 16    | uA   |    13.4 |         |         |         |      14.1 |
 | pm_fast              | at least 55   | deg  |    68.9 |    71.4 |    67.9 |    69.5 |      69.8 |
 | pm_lp                | at least 55   | deg  |    64.4 |    69.6 |    62.8 |    63.0 |      66.2 |
 | gain_fast            | at least 46   | dB   |    73.4 |    74.6 |    70.9 |    70.9 |      69.2 |
 | gain_lp              | at least 46   | dB   |    73.3 |    73.8 |    72.1 |    71.6 |      69.7 |
-| fvf_pm               | at least 45   | deg  |    74.5 |    75.9 |    74.7 |    74.5 |      74.3 |
-| offset_fast          | at most 4     | mV   |    2.66 |         |         |         |      1.87 |
-| offset_lp            | at most 4     | mV   |    2.52 |         |         |         |      1.72 |
+| fvf_pm               | at least 45   | deg  |    74.4 |    75.8 |    74.6 |    74.4 |      74.2 |
+| offset_fast          | at most 4     | mV   |    2.96 |         |         |         |      2.93 |
+| offset_lp            | at most 4     | mV   |    2.90 |         |         |         |      2.77 |
 | function_tt          | at most 1     | LSB  | 0.00068 |         |         |         |   0.00034 |
 | function             | at most 1     | LSB  | 0.00068 |  0.0020 | 0.00034 | 0.00034 |    0.0034 |
-| model_settle         | at most 15    | %    |     7.9 |    11.9 |     8.0 |     3.3 |           |
-| ce_fast              | at least 0.8  |      |   0.380 |         |         |         |     0.395 |
-| settle_fast_1v45     | at most 300   | ns   |   137.0 |   166.8 |   166.8 |   138.8 |     158.5 |
-| headroom_fast        | at least 50   | mV   |   110.3 |    60.7 |    68.8 |   153.6 |      61.8 |
+| model_settle         | at most 15    | %    |     7.6 |    12.0 |     7.9 |     3.0 |           |
+| ce_fast              | at least 0.8  |      |   0.381 |         |         |         |     0.395 |
+| settle_fast_1v45     | at most 300   | ns   |   137.0 |   166.9 |   166.9 |   138.8 |     158.5 |
+| headroom_fast        | at least 50   | mV   |   110.3 |    60.7 |    68.7 |   153.6 |      61.8 |
 | headroom_lp          | at least 50   | mV   |   138.2 |   114.5 |    73.4 |    98.3 |      93.8 |
 | rac_fast             | 10 to 20      | kOhm |    13.5 |    14.5 |    16.0 |    12.0 |      16.0 |
 | rac_lp               | 75 to 135     | kOhm |    93.8 |   102.2 |   108.6 |    84.0 |     108.6 |
 | switch_share         | at most 5     | %    |    2.03 |   0.618 |    4.45 |    1.17 |      4.33 |
-| pm_open              | at least 45   | deg  |    52.3 |    58.3 |    51.1 |    51.1 |      55.2 |
+| pm_open              | at least 45   | deg  |    52.2 |    58.2 |    51.1 |    51.0 |      55.1 |
 | function_follow      | at most 10    | mV   |   0.081 |   0.062 |   0.083 |   0.121 |     0.141 |
 | lp_ripple            | at most 0.293 | mV   |   0.001 |   0.001 |   0.003 |   0.001 |     0.002 |
-| boost_fast           | at least 150  | uA   |   204.2 |   158.6 |   171.4 |   197.2 |     156.1 |
-| source_headroom_fast | at least 50   | mV   |   400.4 |    71.8 |   236.9 |   715.4 |      91.6 |
-| settle_fast_mismatch | at most 300   | ns   |    75.2 |         |         |         |      59.5 |
-| pm_fast_mismatch     | at least 55   | deg  |    67.1 |         |         |         |      68.0 |
-| pm_lp_mismatch       | at least 55   | deg  |    61.7 |         |         |         |      65.6 |
-| iq_fast_mismatch     | at most 130   | uA   |   110.1 |         |         |         |     116.1 |
-| noise_fast           | at most 88    | uV   |    59.2 |    46.3 |    67.3 |    66.8 |      74.2 |
+| boost_fast           | at least 150  | uA   |   204.4 |   158.5 |   171.6 |   197.5 |     156.1 |
+| source_headroom_fast | at least 50   | mV   |   400.3 |    71.6 |   236.7 |   715.2 |      91.4 |
+| noise_fast           | at most 88    | uV   |    59.2 |    46.3 |    67.3 |    66.8 |      74.3 |
 | noise_lp             | at most 88    | uV   |    57.1 |    42.2 |    65.4 |    68.4 |      78.5 |
+| iq_off               | at most 1     | uA   | 0.00062 | 0.00023 |  0.0017 |   0.054 |     0.053 |
+| iq_off_tt            | at most 0.1   | uA   | 0.00062 |         |         |         |   0.00047 |
+| wake_fast            | at most 3     | us   |    1.43 |    1.75 |    1.56 |    1.28 |      1.61 |
+| wake_lp              | at most 15    | us   |    5.69 |    7.78 |    6.56 |    4.88 |      7.34 |
 | model_replay         | at most 1     | LSB  |  0.0034 |  0.0034 |  0.0034 |  0.0034 |           |
+| settle_fast_mismatch | at most 300   | ns   |    66.5 |         |         |         |      57.5 |
+| pm_fast_mismatch     | at least 55   | deg  |    67.0 |         |         |         |      67.4 |
+| pm_lp_mismatch       | at least 55   | deg  |    61.2 |         |         |         |      63.1 |
+| iq_fast_mismatch     | at most 130   | uA   |   112.7 |         |         |         |     116.5 |
+
+iq_off and iq_off_tt hold the VDD pin current with EN low in both ranges,
+with IBIAS delivering 1 uA and open, averaged over 3 us of transient. The
+off testbench (bench/off.spice) then raises EN, and wake_fast and wake_lp
+time OUT from EN rising until it stays within 0.3 mV of its own final value.
+Its post (bench/measure/devices.tcl) prints the current of each clamp and of
+M6b, M2 and M4a, summed over their extracted fingers. With EN low at tt
+every clamp carries under 0.2 nA apart from the IBIAS clamp, which sinks the
+1 uA reference when it is delivered. With EN high and IBIAS open, a state
+that the buffer does not support, the same runs drew 1.44 uA (low-power) and
+1.50 uA (fast) at tt, 1.67 and 0.85 uA at ff_hot, and under 0.02 uA at
+ss_cold and ss_hot, against 10.3 to 115.7 uA before EN was added (see "No
+off state with IBIAS open" in doc/).
 
 The offset rows are the sigma of 30 fixed-seed mismatch samples at tt, and the
 four rows ending in _mismatch hold every one of 30 samples at tt to the limit.
@@ -123,9 +149,11 @@ range).
 The model testbench (scripts/model_bench.tcl) fits the model at each corner
 from the extracted transistors' idle, loop, open-loop sweep and open-loop
 pulse runs, and then runs both through the step testbench. In the sign-off
-run above it gave at tt settling times of 45.3 ns (transistors) and 48.9 ns
+run above it gave at tt settling times of 45.4 ns (transistors) and 48.9 ns
 (model), phase margins of 75.9 and 76.0 deg and small-step overshoots of 0
-and 0.015 %. `make replay` (2026-12-25) ran the first 50 acquisitions of the replay on the extracted
+and 0.015 %. It also runs the power-down interval of the off testbench on
+both, and the model's supply current with EN low, fitted to the
+transistors', equals theirs at every corner. `make replay` (2026-12-25) ran the first 50 acquisitions of the replay on the extracted
 transistors and on the model fitted at tt: the sampled values differed by at
 most 0.0051 LSB (target at most 0.5 LSB), and the transistors took 12.7 times
 as long as the model (37.5 s against 3.0 s). The datasheet gives the model's
@@ -135,7 +163,7 @@ The supply current is held at tt only, and its spread is given here for the
 datasheet. The model testbench's idle runs of the extraction in the same
 sign-off run gave 87.0 to 115.3 uA in the fast range and 11.0 to 15.4 uA in
 the low-power range over the four corners (ss_cold lowest, ff_hot highest),
-and the 30 mismatch samples of iq_fast_mismatch ran from 96.9 to 110.1 uA at
+and the 30 mismatch samples of iq_fast_mismatch ran from 98.0 to 112.7 uA at
 tt. `make mismatch`
 (2026-12-25, on the extraction) gave these figures outside CI.
 
@@ -154,7 +182,10 @@ testbench, which has hold and sample phases, drives the NMOS gate from a
 transistor bootstrap (bench/sar_bootstrap.spice, 2 pF) and prints boot_min_v,
 the smallest gate-to-input voltage while sampling. On the extraction in the
 run above it was 1.72 V at tt, 1.56 V at ss_cold, 1.54 V at ss_hot and
-1.88 V at ff_hot.
+1.88 V at ff_hot. The function testbench powers up with EN low, raises it
+at 2 us, and holds EN low from 52 to 57 us between its two groups of
+acquisitions, with the second wake in the fast range 4 us before the first
+acquisition of its group.
 
 `make crossings` runs the block testbenches (bias, rload, fvf, headroom, loop,
 step and function) at four crossings outside CI: ss at -40 C and 1.98 V, ff at
@@ -179,12 +210,18 @@ the same `make test`.
 
 | Cell        | Size (um)     | Area (um2) |
 |-------------|---------------|-----------:|
-| amidra_bias | 57.5 x 32.4   | 1863       |
+| amidra_bias | 57.5 x 30.0   | 1725       |
 | amidra_core | 68.0 x 133.2  | 9098       |
-| amidra      | 141.5 x 133.2 | 18888      |
+| amidra      | 80.7 x 162.2  | 13090      |
 
-The whole buffer takes 18888 um2, inside the 150 x 150 um (22500 um2) target.
-doc/amidra_layout.png shows the top cell (scripts/layout_png.py).
+The bias block lies over the core, turned by 180 degrees so that both share
+one VDD rail, and its lines reach the core through a channel of met3 tracks
+on the left. The whole buffer takes 13090 um2, inside the bound of
+14,000 um2 that signoff/amidra_drawn.toml holds as a goal on
+amidra.area_um2. `make layout` also writes the LEF abstract of the top cell,
+build/layout/amidra.lef (pins on their own metal, the rest obstruction),
+which the sign-off's lef check compares with the layout. doc/amidra_layout.png
+shows the top cell (scripts/layout_png.py).
 
 ![AMIDRA layout](doc/amidra_layout.png)
 
@@ -249,7 +286,9 @@ model at tt and runs the first 50 acquisitions of the replay on it and on the
 extracted transistors (scripts/replay.toml), and writes
 build/replay/summary.txt. `make plots` runs scripts/plots.tcl, which
 simulates the extraction and the model and draws the datasheet's curves into
-doc/plots with gnuplot, and redraws doc/amidra_layout.png.
+doc/plots with gnuplot, and redraws doc/amidra_layout.png. It stops at once
+with a message naming the package when gnuplot is not on PATH: install
+Debian's gnuplot-nox (`apt-get install gnuplot-nox`).
 
 ## 5. Tools
 
@@ -293,6 +332,7 @@ The repository is organised as follows.
 | doc/                     | datasheet, design review, layout, design failure notes, layout picture |
 | doc/plots/               | datasheet curves made by scripts/plots.tcl                 |
 | bench/bias.spice         | bias block alone, run by `signoff sim ... bias` and crossings |
+| bench/off.spice          | power-down current, wake and device currents, with bench/off_devices.txt |
 | .ci/run                  | CI entry point                                             |
 
 bench/function.spice is generated by scripts/function_deck.tcl and
@@ -304,7 +344,11 @@ between the bias block and the core in the netlist and the layout together
 and is caught by pm_fast, and tests/faults/master_strip_on_vbp.patch, which
 draws one strip of the bias mirror on VBP instead of the master leg, in the
 netlist and the layout together, so the low-power bias current (a parameter
-of the model) is a third high and iq_lp catches it.
+of the model) is a third high and iq_lp catches it, and
+tests/faults/missing_m5_drain_switch.patch, which leaves out the drain switch
+of one level shifter in the netlist and the layout together (its device-table
+row goes with it), so that with EN low M5a drives the clamped G_A from VDD
+and iq_off catches it (63 uA at tt).
 
 ## 7. Measurement tests
 
