@@ -372,7 +372,8 @@ no row.
      - minor
      - The bias block sits over the core, turned by 180 degrees, with its
        VDD rail on the core's and its lines in a channel on the left.
-     - The goal amidra.area_um2 at most 14,000 in the drawn cells' sign-off.
+     - The goal amidra.area_um2 at most 14,000 in the drawn cells' sign-off
+       (13,090 um2 on the final drawing).
    * - R20
      - ce_fast cannot reach 0.8 with C_out on OUT, because C_out takes about
        28 % of the VDD pin current at the peak and the input stage 16 %.

@@ -1360,9 +1360,10 @@ proc draw_load {} {
     # ------------------------------------------------------------------------
 
     # XCLC stands left of the A line in its own n-well, its ring top level
-    # with that of M6 and its gate row on the PD_B height. The gate pad fills the gap above the short strips, so both
-    # strips leave downwards: the drain drops in met2 onto the C track t5 and
-    # the source meets the bottom of the well ring.
+    # with that of M6 and its gate row on the PD_B height. The gate pad
+    # fills the gap above the short strips, so both strips leave downwards:
+    # the drain drops in met2 onto the C track t5 and the source meets the
+    # bottom of the well ring.
     set xcl    23.5
     set pdbpin 37.4
     lassign $core(load_cl) x1 y1 x2 y2
