@@ -119,11 +119,11 @@ in section 5.1, unless it is marked schematic or model.
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
 | Parameter                         | Conditions               | Min    | Typ    | Max     | Unit | Source    |
 +===================================+==========================+========+========+=========+======+===========+
-| Settling to 0.1 %, fast range     | 0.75 to 1.05 V and back  | 39.8   | 45.3   | 91.5    | ns   | extracted |
+| Settling to 0.1 %, fast range     | 0.75 to 1.05 V and back  | 36.9   | 45.4   | 91.5    | ns   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Settling to 0.1 %, low-power      | 0.75 to 1.05 V and back  | 357.8  | 404.7  | 589.3   | ns   | extracted |
+| Settling to 0.1 %, low-power      | 0.75 to 1.05 V and back  | 367.4  | 404.8  | 589.1   | ns   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Settling, fast, VDD 1.45 V        | 0 and 70 C (stretch row) | 100.7  | 137.0  | 166.8   | ns   | extracted |
+| Settling, fast, VDD 1.45 V        | 0 and 70 C (stretch row) | 100.7  | 137.0  | 166.9   | ns   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
 | Quiescent current, fast range     | VDD pin, switch closed   | 87.0   | 104.4  | 115.3   | uA   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
@@ -137,23 +137,23 @@ in section 5.1, unless it is marked schematic or model.
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
 | Unity-gain frequency, low-power   | 10 pF, 0.9 V             | 1.06   | 1.43   | 1.57    | MHz  | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Phase margin, fast range          | 5 to 20 pF               | 67.1   | 75.9   | 84.3    | deg  | extracted |
+| Phase margin, fast range          | 5 to 20 pF               | 67.0   | 75.9   | 84.3    | deg  | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Phase margin, low-power           | 5 to 20 pF               | 61.7   | 71.2   | 81.1    | deg  | extracted |
+| Phase margin, low-power           | 5 to 20 pF               | 61.2   | 71.2   | 81.1    | deg  | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Phase margin, switch open         | C_out only, both ranges  | 51.1   | 52.3   | 60.0    | deg  | extracted |
+| Phase margin, switch open         | C_out only, both ranges  | 51.0   | 52.2   | 60.0    | deg  | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| FVF loop phase margin             | each loop, both ranges   | 74.5   | 74.5   | 78.3    | deg  | extracted |
+| FVF loop phase margin             | each loop, both ranges   | 74.4   | 74.4   | 78.2    | deg  | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Input offset sigma, fast range    | 30 samples, 3 corners    |        | 2.66   | 2.82    | mV   | extracted |
+| Input offset sigma, fast range    | 30 samples, 3 corners    |        | 2.96   | 3.12    | mV   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Input offset sigma, low-power     | 30 samples, 3 corners    |        | 2.52   | 2.69    | mV   | extracted |
+| Input offset sigma, low-power     | 30 samples, 3 corners    |        | 2.90   | 3.09    | mV   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Peak load current, fast step      | worse edge               | 158.6  | 204.2  | 204.2   | uA   | extracted |
+| Peak load current, fast step      | worse edge               | 158.5  | 204.4  | 204.4   | uA   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Current efficiency, fast step     | peak load over VDD pin   |        | 0.380  |         |      | extracted |
+| Current efficiency, fast step     | peak load over VDD pin   |        | 0.381  |         |      | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Output noise, fast range          | 1 Hz to 10 GHz           | 46.3   | 59.2   | 67.3    | uV   | extracted |
+| Output noise, fast range          | 1 Hz to 10 GHz           | 46.3   | 59.3   | 67.3    | uV   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
 | Output noise, low-power           | 1 Hz to 10 GHz           | 42.2   | 57.1   | 68.4    | uV   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
@@ -200,8 +200,9 @@ With IBIAS open it prints the VDD pin current 8 us (fast) or 24 us
 5.1 Runs
 --------
 
-The figures come from the ``signoff run signoff/amidra.toml`` that
-``make test`` made in a clean clone on 2026-12-25, with these exceptions. The
+The figures come from a ``signoff run signoff/amidra.toml`` of the final
+drawing on 2026-12-25, the same run that ``make test`` makes, with these
+exceptions. The
 spread of the quiescent current, the unity-gain frequency and the typical
 gain at 0.9 V come from the model testbench's transistor runs in that same
 sign-off run. The low-power settling samples and the offset sigma at ss_cold
@@ -476,8 +477,8 @@ the bias block's met1 rail along the top edge.
 ==============
 
 The stretch row ce_fast (current efficiency of the fast step, at least 0.8)
-is missed at 0.380, and three recorded attempts are in "Current efficiency of
-the fast step". It gates nothing and stands in signoff/pending with that
-figure. Every other row is met at the four corners in CI and at the four
+is missed at 0.381, and three recorded attempts are in "Current efficiency of
+the fast step". It carries them as out_of_reach in the locked limits, gates
+nothing and stands in signoff/pending with that figure. Every other row is met at the four corners in CI and at the four
 crossings of ``make crossings`` (2026-12-25). Antenna and density rules are
 not run, because the sign-off does not run them for this kit.

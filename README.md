@@ -169,10 +169,20 @@ tt. `make mismatch`
 
 | Row                | Figure                                   | Limit        |
 |--------------------|------------------------------------------|--------------|
-| settle_lp_mismatch | 357.8 to 560.7 ns over 30 samples, tt    | at most 2500 |
-| iq_lp_mismatch     | 12.29 to 14.43 uA over 30 samples, tt    | at most 16   |
-| offset_fast        | sigma 2.82 mV at ss_cold, 2.57 at ff_hot | at most 4    |
-| offset_lp          | sigma 2.69 mV at ss_cold, 2.47 at ff_hot | at most 4    |
+| settle_lp_mismatch | 367.4 to 501.7 ns over 30 samples, tt    | at most 2500 |
+| iq_lp_mismatch     | 12.49 to 14.76 uA over 30 samples, tt    | at most 16   |
+| offset_fast        | sigma 3.12 mV at ss_cold, 2.88 at ff_hot | at most 4    |
+| offset_lp          | sigma 3.09 mV at ss_cold, 2.86 at ff_hot | at most 4    |
+
+The power-down devices shifted the fixed-seed mismatch draws of every later
+device, so the 30 samples are a new set. The offset sigma at tt went from
+2.66 to 2.96 mV (fast) on the extraction and from 1.87 to 2.93 mV on the
+schematic. Runs of 100 schematic samples at tt in the fast range (`signoff
+sim signoff/amidra.toml offset --corner tt --at rng=1 --schematic --samples
+100`, on this tree and on the tree before EN) gave 2.33 mV before and
+2.58 mV after, and their first 30 samples reproduce 1.87 and 2.93 mV. The
+change is therefore mostly the spread of a 30-sample estimate, whose
+standard error is about 13 %.
 
 The sampling switch of the testbench holds at most 500 Ohm over 0.75 to
 1.05 V. `make ron` printed a worst case of 197 Ohm (ss at 1.45 V and 70 C)
@@ -188,17 +198,19 @@ acquisitions, with the second wake in the fast range 4 us before the first
 acquisition of its group.
 
 `make crossings` runs the block testbenches (bias, rload, fvf, headroom, loop,
-step and function) at four crossings outside CI: ss at -40 C and 1.98 V, ff at
-85 C and 1.6 V, and slow transistors with low passives (ss, -40 C, 1.6 V) and
-fast transistors with high passives (ff, 85 C, 1.98 V). Its last run
-(2026-12-25, on the extraction) met every row and printed "0 rows missed"
-(the stretch row ce_fast gave 0.37 to 0.40 and is not counted). The tightest
-figures were headroom_fast at 54.7 mV and headroom_lp at 50.8 mV (ff, 85 C,
-1.6 V, OUT 1.05 V), boost_fast at 153.6 uA (slow transistors, low passives),
-and pm_lp_mismatch at 57.4 deg and pm_open at 47.9 deg (fast transistors,
-high passives). An earlier run gave 30.2 mV for headroom_fast at ff, 85 C,
-1.6 V, which the VBPC change of "Headroom misses at the crossings" in doc/
-mended.
+step, function and off) at four crossings outside CI: ss at -40 C and 1.98 V,
+ff at 85 C and 1.6 V, and slow transistors with low passives (ss, -40 C,
+1.6 V) and fast transistors with high passives (ff, 85 C, 1.98 V). Its last
+run (2026-12-25, on the extraction of the final drawing) met every row and
+printed "0 rows missed" (the stretch row ce_fast gave 0.37 to 0.40 and is
+not counted). The tightest figures were headroom_fast at 54.7 mV and
+headroom_lp at 50.8 mV (ff, 85 C, 1.6 V, OUT 1.05 V), boost_fast at
+153.6 uA (slow transistors, low passives), and pm_lp_mismatch at 57.0 deg
+and pm_open at 47.8 deg (fast transistors, high passives). The off state
+drew at most 0.054 uA (fast transistors, high passives), and the slowest
+wakes were 1.71 us (fast) and 7.52 us (low-power) at ss, -40 C, 1.98 V. An
+earlier run gave 30.2 mV for headroom_fast at ff, 85 C, 1.6 V, which the
+VBPC change of "Headroom misses at the crossings" in doc/ mended.
 
 ## 3. Layout
 
