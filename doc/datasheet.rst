@@ -143,7 +143,7 @@ in section 5.1, unless it is marked schematic or model.
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
 | Phase margin, switch open         | C_out only, both ranges  | 51.0   | 52.2   | 60.0    | deg  | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| FVF loop phase margin             | each loop, both ranges   | 74.4   | 74.4   | 78.2    | deg  | extracted |
+| FVF loop phase margin             | each loop, both ranges   | 74.3   | 74.4   | 78.2    | deg  | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
 | Input offset sigma, fast range    | 30 samples, 3 corners    |        | 2.96   | 3.12    | mV   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+

@@ -83,7 +83,7 @@ settle_fast_1v45) gate nothing.
 | pm_lp                | at least 55   | deg  |    64.4 |    69.6 |    62.8 |    63.0 |      66.2 |
 | gain_fast            | at least 46   | dB   |    73.4 |    74.6 |    70.9 |    70.9 |      69.2 |
 | gain_lp              | at least 46   | dB   |    73.3 |    73.8 |    72.1 |    71.6 |      69.7 |
-| fvf_pm               | at least 45   | deg  |    74.4 |    75.8 |    74.6 |    74.4 |      74.2 |
+| fvf_pm               | at least 45   | deg  |    74.4 |    75.7 |    74.5 |    74.3 |      74.2 |
 | offset_fast          | at most 4     | mV   |    2.96 |         |         |         |      2.93 |
 | offset_lp            | at most 4     | mV   |    2.90 |         |         |         |      2.77 |
 | function_tt          | at most 1     | LSB  | 0.00068 |         |         |         |   0.00034 |
@@ -269,9 +269,10 @@ make test
 ```
 
 `.ci/run` on a clean clone with an empty HOME ran `make test` whole in
-5 min 8 s on 8 cores (2026-12-25), ending SIGNOFF PASS for the measurement
-tests, for the drawn cells and for signoff/amidra.toml (31 of 31 rows, both
-faults caught).
+9 min 3 s on 8 cores (2026-12-25), ending SIGNOFF PASS for the measurement
+tests, for the drawn cells (DRC, LVS, LEF, the area goal and the layout
+fault) and for signoff/amidra.toml (35 of 35 rows, all three faults caught).
+Its figures are the extracted column of the results table.
 
 `make sim` runs the step testbench through `signoff sim` (defaults tt, 27 C,
 1.8 V, fast) and prints the step testbench's own figures for that point:
