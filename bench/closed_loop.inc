@@ -21,6 +21,6 @@ VPRV  vpreset 0 0.9
 
 VIN   in      0 {vcm}
 RIN   in      inp 1k
-XDUT  vdd 0 ibias rng_in inp out out vdd amidra
+XDUT  vdd 0 ibias rng_in inp out out vdd vdd 0 amidra
 * switch closed from t = 0, so the behavioural gate level of sar_sampler serves
 XSMP  out     top aux 0 aux 0 vpreset sar_sampler cload={cload}

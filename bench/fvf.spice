@@ -26,7 +26,7 @@ VIN   in     0 {vcm}
 RIN   in     inp 1k
 XBIAS vdd 0 ibias rng_in vdd vbp vbn vbpc vbnc fast fast_b pd pd_b amidra_bias
 XCORE vdd 0 inp out out vbp vbn vbpc vbnc fast fast_b gd_a g_a gd_b g_b
-+     pd pd_b amidra_core
++     pd pd_b vdd 0 amidra_core
 * AC run, so the behavioural gate level of sar_sampler, defined at DC, serves
 XSMP  out    top aux 0 aux 0 vpreset sar_sampler cload={cload}
 

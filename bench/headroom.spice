@@ -34,7 +34,7 @@ let vsd_m7   = v(vdd)[last] - v(xdut.xcore.xos.p7)[last]
 let vsd_m7c  = v(xdut.xcore.xos.p7)[last] - v(out)[last]
 let vsd_m8   = v(vdd)[last] - v(xdut.xcore.xos.p8)[last]
 let vds_m10  = v(xdut.xcore.xos.n10)[last]
-let vds_m10c = v(out)[last] - v(xdut.xcore.xos.n10)[last]
+let vds_m10c = v(out)[last] - v(xdut.xcore.xos.s10)[last]
 let vds_m9   = v(xdut.xcore.xos.n9)[last]
 
 * smallest margin

@@ -6,7 +6,7 @@ AMIDRA open-loop gain and phase margin
 .include ../spice/amidra.spice
 .include sar_sampler.spice
 
-.param rng=1 vcm=0.9 cload=10p sample=1
+.param rng=1 vcm=0.9 cload=10p sample=1 phase=0
 
 * ----------------------------------------------------------------------------
 * Supplies and reference
@@ -16,6 +16,9 @@ VDD   vdd    0 {vdd}
 VAUX  aux    0 {vdd}
 IREF  aux    ibias 1u
 VRNG  rng_in 0 {rng*vdd}
+* phase 0 is the plain buffer, phase 1 holds chopper phase B
+VCHA  cha    0 {(1-phase)*vdd}
+VCHB  chb    0 {phase*vdd}
 VSMP  sample 0 {sample*vdd}
 VPRV  vpreset 0 0.9
 
@@ -25,7 +28,7 @@ VPRV  vpreset 0 0.9
 
 VIN   in     0 {vcm}
 RIN   in     inp 1k
-XDUT  vdd 0 ibias rng_in inp inn out vdd amidra
+XDUT  vdd 0 ibias rng_in inp inn out vdd cha chb amidra
 
 * DC feedback through the choke, AC drive through the coupling capacitor
 LFB   out    inn 1g

@@ -36,7 +36,7 @@ ROPEN nopen  0 {1 + iopen}
 
 VIN   in     0 0.9
 RIN   in     inp 1k
-XDUT  vdd 0 ibias rng_in inp out out en amidra
+XDUT  vdd 0 ibias rng_in inp out out en vdd 0 amidra
 * switch closed from t = 0, so the behavioural gate level of sar_sampler serves
 XSMP  out    top aux 0 aux 0 vpreset sar_sampler cload={cload}
 

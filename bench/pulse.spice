@@ -26,7 +26,7 @@ RWIDE nwidth 0 {width*1e9}
 VCM   cm     0 {vcm}
 VDIF  dif    0 pwl(0 0 10n 0 11n 0.25 {10n+width} 0.25 {11n+width} 0)
 EINP  inp    cm  dif 0 1
-XDUT  vdd 0 ibias rng_in inp cm out vdd amidra
+XDUT  vdd 0 ibias rng_in inp cm out vdd vdd 0 amidra
 VOUT  out    cm  0
 
 .control

@@ -32,7 +32,7 @@ RSTEP nstep  0 {max_step*1e9}
 * loop's linear one
 VIN   in     0 pwl(0 0.9 {half} 0.9 {half+1n} 0.902)
 RIN   in     inp 1k
-XDUT  vdd vss ibias rng_in inp out out vdd amidra
+XDUT  vdd vss ibias rng_in inp out out vdd vdd vss amidra
 * switch closed from t = 0, so the behavioural gate level of sar_sampler serves
 XSMP  out    top aux 0 aux 0 vpreset sar_sampler cload={cload}
 

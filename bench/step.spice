@@ -6,7 +6,7 @@ AMIDRA full-range step settling
 .include ../spice/amidra.spice
 .include sar_sampler.spice
 
-.param rng=1 cload=10p
+.param rng=1 cload=10p phase=0
 * The low-power window is 1.6 times its settling limit, and its time step may
 * grow to 4 ns away from the edges, which moved settle_ns by under 1 ns at tt.
 .param half={rng > 0.5 ? 2u : 4u}
@@ -21,6 +21,9 @@ VSS   vss    0 0
 VAUX  aux    0 {vdd}
 IREF  aux    ibias 1u
 VRNG  rng_in 0 {rng*vdd}
+* phase 0 is the plain buffer, phase 1 holds chopper phase B
+VCHA  cha    0 {(1-phase)*vdd}
+VCHB  chb    0 {phase*vdd}
 VPRV  vpreset 0 0.9
 * carry the half period (us) and the longest time step (ns) into .control
 RHALF nhalf  0 {half*1e6}
@@ -32,7 +35,7 @@ RSTEP nstep  0 {max_step*1e9}
 
 VIN   in     0 pwl(0 0.75 {half} 0.75 {half+1n} 1.05 {2*half} 1.05 {2*half+1n} 0.75)
 RIN   in     inp 1k
-XDUT  vdd vss ibias rng_in inp out out vdd amidra
+XDUT  vdd vss ibias rng_in inp out out vdd cha chb amidra
 VLD   out    load 0
 * switch closed from t = 0, so the behavioural gate level of sar_sampler serves
 XSMP  load   top aux 0 aux 0 vpreset sar_sampler cload={cload}

@@ -25,7 +25,7 @@ VRNG  rng_in 0 {rng*vdd}
 VCM   cm     0 {vcm}
 VDIF  dif    0 0
 EINP  inp    cm  dif 0 1
-XDUT  vdd 0 ibias rng_in inp cm out vdd amidra
+XDUT  vdd 0 ibias rng_in inp cm out vdd vdd 0 amidra
 VOUT  out    cm  0
 
 .control

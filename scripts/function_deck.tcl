@@ -125,7 +125,7 @@ IREF  vref   ibias 1u
 * ----------------------------------------------------------------------------
 
 [pwl_lines VIN in $input_points]RIN   in     inp 1k
-XDUT  vdd 0 ibias rng_in inp out out en amidra
+XDUT  vdd 0 ibias rng_in inp out out en vdd 0 amidra
 * the sampling switch's gate comes from the transistor bootstrap
 XSMP  out    top vdd 0 sample preset vpreset sar_sampler_boot cload={cload}
 
