@@ -90,6 +90,7 @@ plot-tools:
 
 decks:
 	tclsh scripts/function_deck.tcl
+	tclsh scripts/function_chop_deck.tcl
 	tclsh scripts/replay_deck.tcl
 
 check-decks:
@@ -97,6 +98,9 @@ check-decks:
 	tclsh scripts/function_deck.tcl build/decks/function.spice
 	cmp bench/function.spice build/decks/function.spice || \
 	    { echo "bench/function.spice differs from scripts/function_deck.tcl"; exit 1; }
+	tclsh scripts/function_chop_deck.tcl build/decks/function_chop.spice
+	cmp bench/function_chop.spice build/decks/function_chop.spice || \
+	    { echo "bench/function_chop.spice differs from scripts/function_chop_deck.tcl"; exit 1; }
 	tclsh scripts/replay_deck.tcl build/decks/replay.spice
 	cmp bench/replay.spice build/decks/replay.spice || \
 	    { echo "bench/replay.spice differs from scripts/replay_deck.tcl"; exit 1; }
