@@ -176,7 +176,7 @@ echo follow_mv = \$&follow_mv
 * PHASE against the alternation A, B, A, ..., and the VBPC kick of each swap
 let phase_probe = v(phase) gt 0.5*v(vddd)
 let kick_probe = v(xdut.vbpc)
-.include measure/chop.inc
+.include measure/swap.inc
 echo phase_errors = \$&phase_errors
 echo kick_mv = \$&kick_mv
 .endc

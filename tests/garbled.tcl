@@ -16,7 +16,7 @@ set cases {
     margin_known       2       pm_again_deg
     tian_known         1       pm_deg
     acquisition_known  1       err_lsb
-    chop_known         1       {phase_errors kick_mv}
+    swap_known         1       {phase_errors kick_mv}
     overshoot_known    1       overshoot_pct
     overshoot_known    2       overshoot_pct
     replay_known       1       replay_lsb

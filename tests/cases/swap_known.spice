@@ -1,6 +1,6 @@
 Known phases and swap kicks for the chopper measurement
 * ============================================================================
-* chop_known.spice -- three acquisitions with set phases and kicks
+* swap_known.spice -- three acquisitions with set phases and kicks
 * ============================================================================
 
 * The switch closes at 1, 4 and 7 us and SAMPLE falls at 3, 6 and 9 us. The
@@ -33,7 +33,7 @@ compose swap values 3e-6 6e-6 9e-6
 let early_time = 0.3e-6
 let phase_probe = v(phase) gt 0.5
 let kick_probe = v(line)
-.include ../../bench/measure/chop.inc
+.include ../../bench/measure/swap.inc
 echo phase_errors = $&phase_errors
 echo kick_mv = $&kick_mv
 .endc

@@ -1,5 +1,5 @@
 * ============================================================================
-* chop.inc -- chopper phase order and swap kick
+* swap.inc -- chopper phase order and swap kick
 * ============================================================================
 * Needs the vectors close (switch closing times) and swap (falling edges of
 * SAMPLE, one after each close), the scalar early_time and the waveforms
