@@ -1,0 +1,84 @@
+// ============================================================================
+// amidra_seq.sv -- chopper sequencer of AMIDRA's chopped offset mode
+// ============================================================================
+
+// Drives the chopper phases of the buffer from the SAR's clock (architecture,
+// section 7.2, "Sequencer"). CHA closes phase A, CHB phase B, and PHASE gives
+// the phase of the acquisition in progress (0 A, 1 B).
+//
+// Reset (asynchronous, active low, released synchronously by the SAR) opens
+// both phases at once, and phase A closes on the first CLK edge after release.
+// A falling edge of SAMPLE is seen at the CLK edge where SAMPLE is 0 and its
+// registered copy is 1. There a swap starts if the target phase differs from
+// the closed one: the target is the other phase when CHOP is 1 and phase A
+// when CHOP is 0. The closed phase opens at that edge, both stay open for
+// DEAD cycles, and then the other phase closes and PHASE follows it. The SAR
+// leaves at least DEAD + 2 cycles between acquisitions, so a swap never
+// starts or ends while SAMPLE is high.
+//
+// Registers only, one clock, no latch. CHA, CHB and PHASE are flip-flop
+// outputs with no logic after them, so a glitch can never close both phases.
+
+module amidra_seq #(
+    parameter int DEAD = 1              // CLK cycles with both phases open
+) (
+    input  logic CLK,
+    input  logic RST_N,
+    input  logic CHOP,
+    input  logic SAMPLE,
+    output logic CHA,
+    output logic CHB,
+    output logic PHASE
+);
+
+    localparam int CW = (DEAD > 1) ? $clog2(DEAD) : 1;
+
+    logic          sample_q;            // SAMPLE one CLK cycle late
+    logic          started;             // phase A has closed since reset
+    logic          swapping;            // both phases open, counting DEAD
+    logic [CW-1:0] count;               // cycles of the open interval so far
+
+    logic fall;
+    assign fall = ~SAMPLE & sample_q;
+
+    // PHASE holds the closed phase through the open interval, so the phase
+    // that closes at its end is always the other one: a swap starts only when
+    // the target differs from the closed phase, and there are two phases.
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            sample_q <= 1'b0;
+            started  <= 1'b0;
+            swapping <= 1'b0;
+            count    <= '0;
+            CHA      <= 1'b0;
+            CHB      <= 1'b0;
+            PHASE    <= 1'b0;
+        end else begin
+            sample_q <= SAMPLE;
+            if (!started) begin
+                started <= 1'b1;
+                CHA     <= 1'b1;
+            end else if (swapping) begin
+                if (count == CW'(DEAD - 1)) begin
+                    swapping <= 1'b0;
+                    count    <= '0;
+                    CHA      <= PHASE;
+                    CHB      <= ~PHASE;
+                    PHASE    <= ~PHASE;
+                end else begin
+                    count <= count + 1'b1;
+                end
+            end else if (fall && (CHOP || PHASE)) begin
+                swapping <= 1'b1;
+                CHA      <= 1'b0;
+                CHB      <= 1'b0;
+            end
+        end
+    end
+
+    // DEAD below 1 would join the phases without a break
+    if (DEAD < 1) begin : g_dead_check
+        $error("amidra_seq: DEAD must be at least 1");
+    end
+
+endmodule
