@@ -13,7 +13,7 @@ SIGNOFF_CORNER = $(or $(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CO
 RNG_LEVEL      = $(if $(filter fast,$(RNG)),1,$(if $(filter lp,$(RNG)),0,$(error RNG must be fast or lp)))
 
 .PHONY: sim test ron crossings mismatch replay plots plot-tools decks check-decks measure-tests \
-        layout lvs pex model clean
+        layout lvs pex model flow seq-spice clean
 
 # ----------------------------------------------------------------------------
 # Simulation
@@ -114,8 +114,9 @@ measure-tests:
 	tclsh tests/garbled.tcl
 
 # the drawn cells first (DRC, LVS, the top cell's own row and the layout
-# fault), then every row on their extraction
-test: check-decks measure-tests layout
+# fault), then every row on their extraction; the sequencer's flow runs once
+# before them, from an empty build/flow, for the flow rows
+test: check-decks measure-tests layout flow
 	signoff run signoff/amidra_drawn.toml 2>&1 | tee build/signoff_drawn.log
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@echo "---- signoff/pending ----"
@@ -139,6 +140,21 @@ layout:
 lvs pex: layout
 	signoff extract signoff/amidra_drawn.toml $(DRAWN)
 	@ls -l $(addprefix build/extracted/,$(addsuffix .spice,$(DRAWN)))
+
+# ----------------------------------------------------------------------------
+# Chopper sequencer
+# ----------------------------------------------------------------------------
+
+# The stock OpenROAD flow on flow/config.mk, from an empty build/flow, then
+# the routed netlist typed out for ngspice in build/seq/amidra_seq.spice.
+# NUM_CORES caps the flow's threads (default: nproc).
+flow:
+	tclsh scripts/flow.tcl
+
+# The typed-out sequencer in ngspice at tt through a reset release and five
+# falls of SAMPLE (about 2 minutes; not in CI)
+seq-spice:
+	tclsh tests/seq_spice.tcl
 
 # ----------------------------------------------------------------------------
 # Model

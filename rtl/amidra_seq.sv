@@ -2,9 +2,9 @@
 // amidra_seq.sv -- chopper sequencer of AMIDRA's chopped offset mode
 // ============================================================================
 
-// Drives the chopper phases of the buffer from the SAR's clock (architecture,
-// section 7.2, "Sequencer"). CHA closes phase A, CHB phase B, and PHASE gives
-// the phase of the acquisition in progress (0 A, 1 B).
+// Drives the chopper phases of the buffer from the SAR's clock (AMIDRA
+// architecture, section 7.2). CHA closes phase A, CHB phase B, and PHASE
+// gives the phase of the acquisition in progress (0 A, 1 B).
 //
 // Reset (asynchronous, active low, released synchronously by the SAR) opens
 // both phases at once, and phase A closes on the first CLK edge after release.
@@ -14,7 +14,9 @@
 // when CHOP is 0. The closed phase opens at that edge, both stay open for
 // DEAD cycles, and then the other phase closes and PHASE follows it. The SAR
 // leaves at least DEAD + 2 cycles between acquisitions, so a swap never
-// starts or ends while SAMPLE is high.
+// starts or ends while SAMPLE is high. Reset and the first close after it
+// may move the phases while SAMPLE is high (AMIDRA design review, section 5,
+// minor finding M1).
 //
 // Registers only, one clock, no latch. CHA, CHB and PHASE are flip-flop
 // outputs with no logic after them, so a glitch can never close both phases.
@@ -34,12 +36,17 @@ module amidra_seq #(
     localparam int CW = (DEAD > 1) ? $clog2(DEAD) : 1;
 
     logic          sample_q;            // SAMPLE one CLK cycle late
-    logic          started;             // phase A has closed since reset
     logic          swapping;            // both phases open, counting DEAD
     logic [CW-1:0] count;               // cycles of the open interval so far
 
     logic fall;
     assign fall = ~SAMPLE & sample_q;
+
+    // Both phases open with no swap under way happens only after reset, so
+    // no register of its own (and no tie cell for its constant) marks the
+    // first close.
+    logic released;
+    assign released = ~CHA & ~CHB & ~swapping;
 
     // PHASE holds the closed phase through the open interval, so the phase
     // that closes at its end is always the other one: a swap starts only when
@@ -47,7 +54,6 @@ module amidra_seq #(
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             sample_q <= 1'b0;
-            started  <= 1'b0;
             swapping <= 1'b0;
             count    <= '0;
             CHA      <= 1'b0;
@@ -55,9 +61,9 @@ module amidra_seq #(
             PHASE    <= 1'b0;
         end else begin
             sample_q <= SAMPLE;
-            if (!started) begin
-                started <= 1'b1;
-                CHA     <= 1'b1;
+            if (released) begin
+                CHA   <= 1'b1;
+                PHASE <= 1'b0;
             end else if (swapping) begin
                 if (count == CW'(DEAD - 1)) begin
                     swapping <= 1'b0;

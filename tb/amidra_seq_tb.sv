@@ -2,8 +2,8 @@
 // amidra_seq_tb.sv -- self-checking Icarus testbench of the chopper sequencer
 // ============================================================================
 
-// Runs amidra_seq against a reference model of the sequence (architecture,
-// section 7.3). Each harness drives SAMPLE, CHOP and RST_N from its own fixed
+// Runs amidra_seq against a reference model of the sequence (AMIDRA
+// architecture, section 7.3). Each harness drives SAMPLE, CHOP and RST_N from its own fixed
 // seed for a fixed number of CLK cycles: acquisitions of random length and
 // spacing (the spacing at least DEAD + 2 cycles, often exactly that), CHOP
 // toggled at random cycles, and reset asserted at random points within a
@@ -15,7 +15,7 @@
 //   - CHA and CHB both high at any instant;
 //   - a change of CHA, CHB or PHASE at a CLK edge where SAMPLE is high just
 //     before or just after it, except reset and the first close after its
-//     release (design review, section 5, minor finding M1);
+//     release (AMIDRA design review, section 5, minor finding M1);
 //   - any output that differs from the reference model;
 //   - a situation that the run should have met and did not (coverage).
 // The top prints "amidra_seq_tb: failures = N" as its last line.
