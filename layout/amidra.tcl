@@ -1476,11 +1476,24 @@ proc draw_load {} {
 }
 
 # ----------------------------------------------------------------------------
-# core_output: M7/M8, M7c/M8c, M9/M10, M9c/M10c and XCO
+# core_output: M7/M8, S_p, M9/M10, S_n, M9c/M10c, cascode gate drivers, XCO
 # ----------------------------------------------------------------------------
 
+# Places a device cell so that its core's lower-left corner lands on x, y.
+proc output_put {cell instance x y} {
+    global core
+    lassign $core($cell) x1 y1
+    place $cell $instance [expr {$x - $x1}] [expr {$y - $y1}]
+}
+
+# net label on a point of a drawn wire
+proc output_label {name layer x y} {
+    area [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $name c $layer
+}
+
 proc draw_output {} {
-    global placed
+    global placed core
 
     set width  62.0
     set height 58.7
@@ -1488,22 +1501,53 @@ proc draw_output {} {
     set aline  [expr {$xc - 4 * 1.17}]
     set bline  [expr {$xc + 4 * 1.17}]
 
-    device output_mn  sky130_fd_pr__nfet_01v8    {w 4 l 1 nf 10 guard 0 botc 0}     nfet
-    device output_c9  sky130_fd_pr__nfet_01v8    {w 6 l 0.25 nf 8 guard 0}          nfet
-    device output_c10 sky130_fd_pr__nfet_01v8    {w 6 l 0.25 nf 5 guard 0}          nfet
-    device output_m78 sky130_fd_pr__pfet_01v8    {w 5.5 l 0.18 nf 11 guard 0}       pfet
-    device output_mc  sky130_fd_pr__pfet_01v8    {w 4.25 l 0.3 nf 18 guard 0 botc 0} pfet
-    device output_co  sky130_fd_pr__cap_mim_m3_1 {w 54 l 54}                        mimcap
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
+    device output_mn  $nfet {w 4    l 1    nf 10 guard 0 botc 0} nfet
+    device output_sn  $nfet {w 10   l 0.15 nf 12 guard 0}        nfet
+    device output_c9  $nfet {w 6    l 0.25 nf 8  guard 0}        nfet
+    device output_c10 $nfet {w 6    l 0.25 nf 5  guard 0}        nfet
+    device output_dn  $nfet {w 2    l 0.15       guard 0 topc 0} nfet
+    device output_m78 $pfet {w 5.5  l 0.18 nf 11 guard 0}        pfet
+    device output_sp  $pfet {w 8.5  l 0.3  nf 18 guard 0 botc 0} pfet
+    device output_dp  $pfet {w 2    l 0.15       guard 0 topc 0} pfet
+    device output_co  sky130_fd_pr__cap_mim_m3_1 {w 54 l 54}     mimcap
 
     load core_output
 
-    # bus heights
-    set n10bus 7.75
-    set dbus   16.2
-    set outbus 16.8
-    set pbus   18.6
+    # ------------------------------------------------------------------------
+    # Floorplan
+    # ------------------------------------------------------------------------
+
+    # Port heights, OUT on the right edge and the rest on the left. VBPC,
+    # VBNC and OUT keep the heights that draw_core expects; CHA and CHB sit
+    # on the S_n gate straps.
     set vbpc   27.07
-    set pring  27.9
+    set vbnc   14.875
+    set cha    7.9
+    set chb    18.45
+    set outpin 16.8
+
+    # m1 buses between the bands, and the S10 line under the cascodes
+    set dbus   27.67
+    set outbus 28.27
+    set pbus   30.07
+    set s10bus 19.0
+    set dfeed  7.45
+
+    # m2 tracks over S_n
+    array set track {N9 9.0 N10 9.8 S10 16.55 S9 17.35}
+
+    # tap rings and the gate lines of S_p
+    set nring  {13.0 1.1 49.0 26.75}
+    set pring  43.8
+    set gpa    42.19
+    set gpb    42.99
+
+    # risers of the cascode gate drivers, left and right
+    set ch_x   12.8
+    set gp_x   14.0
+    set vn_x   16.0
 
     # ------------------------------------------------------------------------
     # Mirror pair M9/M10
@@ -1532,17 +1576,53 @@ proc draw_output {} {
         rect m2 [expr {$left - 0.13}] 0.94 [expr {$right + 0.13}] [expr {$gate + 0.16}]
     }
     hwire m1 $gate [finger xmn $l 1] [finger xmn $l 8] 0.23
-    foreach k {2 8} {
-        load_drop [strip xmn $l $k] $upper $n10bus
+
+    # drains up to their tracks over S_n
+    foreach k {2 4 6 8} net {N10 N9 N9 N10} {
+        via1 [strip xmn $l $k] $upper
+        vwire m2 [strip xmn $l $k] $upper $track($net)
     }
 
-    # N9 goes straight up into the M9c source bus
-    set cascode 11.6
-    set sources [expr {$cascode - 3.0 + 0.8}]
-    set drains  [expr {$cascode + 3.0 - 0.6}]
-    foreach k {4 6} {
-        via1 [strip xmn $l $k] $upper
-        vwire m2 [strip xmn $l $k] $upper $sources
+    # S_n fills the centre above the pair, so D reaches the mirror gates from
+    # both ends of the gate strap, on m1 under the A and B lines.
+    foreach end {1 8} riser [list [expr {$xc - 8.895}] [expr {$xc + 8.895}]] {
+        set x [finger xmn $l $end]
+        vwire m1 $x $gate $dfeed 0.23
+        hwire m1 $dfeed $x $riser 0.23
+        load_drop $riser $dfeed $dbus
+    }
+
+    # ------------------------------------------------------------------------
+    # Mirror chopper S_n
+    # ------------------------------------------------------------------------
+
+    # Twelve fingers of 10/0.15, no dummies. The strips run S10 N10 S9 N9
+    # from S10 at both ends, so the row is its own mirror image with N9 and
+    # N10 exchanged, and the fingers alternate XSNA10 XSNB9 XSNA9 XSNB10.
+    # The generator contacts even fingers below (CHA) and odd ones above (CHB).
+    set l 0.15
+    output_put output_sn xsn [expr {$xc - 2.715}] 8.175
+    lassign [gates xsn 0.275] top bottom
+    set order {S10 N10 S9 N9}
+    for {set k 0} {$k <= 12} {incr k} {
+        set net [lindex $order [expr {$k % 4}]]
+        via1 [strip xsn $l $k] $track($net)
+        lappend strips($net) [strip xsn $l $k]
+    }
+    foreach net {N9 S10 S9} {
+        hwire m2 $track($net) [lindex $strips($net) 0] [lindex $strips($net) end] 0.3
+    }
+    hwire m2 $track(N10) [strip xmn 1 2] [strip xmn 1 8] 0.3
+
+    # Gate straps, both out to the left and CHB on to the right-hand driver.
+    # CHA also reaches past B and the right D riser, so that A and B see the
+    # same crossings of each phase line.
+    hwire m1 $bottom 1.0 [expr {$xc + 9.6}] 0.23
+    hwire m1 $top 1.0 [expr {$width - $ch_x}] 0.23
+
+    # S10 from the row's ends to the M10c halves
+    foreach x [list [lindex $strips(S10) 0] [lindex $strips(S10) end]] {
+        load_drop $x $track(S10) $s10bus
     }
 
     # ------------------------------------------------------------------------
@@ -1550,13 +1630,15 @@ proc draw_output {} {
     # ------------------------------------------------------------------------
 
     # M10c in two halves either side of M9c. The outer finger of each half
-    # is a dummy tied to N10, so the gaps that carry A and B stay clear.
+    # is a dummy tied to S10, so the gaps that carry A and B stay clear.
     set l 0.25
+    set cascode 22.75
+    set sources [expr {$cascode - 3.0 + 0.8}]
+    set drains  [expr {$cascode + 3.0 - 0.6}]
     place output_c9  xc9  $xc $cascode
     place output_c10 xc10a [expr {$xc - 6.8}] $cascode
     place output_c10 xc10b [expr {$xc + 6.8}] $cascode
     lassign [gates xc9 0.275] gtop gbot
-    set vbnc $gtop
 
     foreach k {0 2 4 6 8} {
         via1 [strip xc9 $l $k] $sources
@@ -1566,35 +1648,71 @@ proc draw_output {} {
         load_drop [strip xc9 $l $k] $drains $dbus
     }
 
-    foreach instance {xc10a xc10b} n10 {{0 1 3 5} {0 2 4 5}} out {{2 4} {1 3}} dummy {0 4} tap {3 2} {
-        foreach k $n10 {
+    # S9 up from its track into the M9c sources
+    foreach k {2 4 6} {
+        vwire m2 [strip xc9 $l $k] $track(S9) $sources
+    }
+
+    foreach instance {xc10a xc10b} s10 {{0 1 3 5} {0 2 4 5}} out {{2 4} {1 3}} dummy {0 4} tap {3 2} {
+        foreach k $s10 {
             via1 [strip $instance $l $k] $sources
         }
         hwire m2 $sources [strip $instance $l 0] [strip $instance $l 5] 0.3
-        vwire m2 [strip $instance $l $tap] $sources $n10bus
-        via1 [strip $instance $l $tap] $n10bus
+        vwire m2 [strip $instance $l $tap] $sources $s10bus
+        via1 [strip $instance $l $tap] $s10bus
         foreach k $out {
             load_drop [strip $instance $l $k] $drains $outbus
         }
-        vwire m1 [finger $instance $l $dummy] $gbot $n10bus 0.23
+        vwire m1 [finger $instance $l $dummy] $gbot $s10bus 0.23
     }
-    hwire m1 $n10bus [finger xc10a $l 0] [finger xc10b $l 4] 0.26
+    hwire m1 $s10bus [finger xc10a $l 0] [lindex $strips(S10) 0] 0.26
+    hwire m1 $s10bus [lindex $strips(S10) end] [finger xc10b $l 4] 0.26
 
-    # VBNC straps, joined in both gaps and taken out to the left edge
-    hwire m1 $gtop 1.0 [finger xc10b $l 3] 0.23
+    # VBNC straps, joined in both gaps and taken down to the port
+    hwire m1 $gtop $vn_x [finger xc10b $l 3] 0.23
     hwire m1 $gbot [finger xc10a $l 2] [finger xc10b $l 2] 0.23
     foreach x [list [expr {$xc - 3.3}] [expr {$xc + 3.3}]] {
         load_drop $x $gtop $gbot
     }
+    load_drop $vn_x $vbnc $gtop
+    hwire m1 $vbnc 1.0 $vn_x 0.23
 
-    # D back down to the mirror gates
-    set feed [expr {$xc + 2.75}]
-    load_drop $feed $dbus 7.2
-    rect m1 [expr {$feed - 0.13}] $gate [expr {$feed + 0.13}] 7.2
+    # ------------------------------------------------------------------------
+    # Cascode gate drivers, NMOS half
+    # ------------------------------------------------------------------------
 
-    # tap ring round both rows
-    load_ptap [expr {$xc - 9.2}] 1.1 [expr {$xc + 9.2}] 15.6
-    load_mcon [expr {$xc - 8.8}] 1.1 [expr {$xc + 8.8}]
+    # XGAN on the left and XGBN on the right, mirror images in the top
+    # corners of the tap ring. Each source climbs to VBPC, each drain to
+    # its gate line. The gate is reached 0.4 um below its contact, where a
+    # via clears the strips.
+    set l 0.15
+    foreach instance {xgan xgbn} sign {-1 1} {
+        set gate_x [expr {$xc + $sign * ($xc - $gp_x - 0.24)}]
+        output_put output_dn $instance [expr {$gate_x - 0.075}] 23.5
+        lassign [gates $instance 0.275] - pad
+        set drain  [expr {$gate_x + $sign * 0.24}]
+        set source [expr {$gate_x - $sign * 0.24}]
+        set riser  [expr {$xc + $sign * ($xc - $ch_x)}]
+        vwire m1 $gate_x [expr {$pad - 0.03}] [expr {$pad - 0.4}] 0.29
+        via1 $gate_x [expr {$pad - 0.4}]
+        hwire m2 [expr {$pad - 0.4}] $riser $gate_x 0.3
+        via1 $drain 24.5
+        vwire m1 $source 24.5 $vbpc 0.23
+    }
+
+    # drains up to the gate lines of S_p
+    vwire m2 $gp_x 24.5 $gpa 0.26
+    vwire m2 [expr {$width - $gp_x}] 24.5 $gpb 0.26
+    via1 [expr {$width - $gp_x}] $gpb
+
+    # CHA and CHB risers from the S_n straps
+    via1 $ch_x $bottom
+    via1 [expr {$width - $ch_x}] $top
+
+    # tap ring round the band
+    lassign $nring x1 y1 x2 y2
+    load_ptap $x1 $y1 $x2 $y2
+    load_mcon [expr {$x1 + 0.4}] $y1 [expr {$x2 - 0.4}]
 
     # ------------------------------------------------------------------------
     # Source pair M7/M8
@@ -1603,8 +1721,7 @@ proc draw_output {} {
     # Eleven fingers of 5.5 um: M7 on 1..4, M8 on 6..9, dummies at 0, 5
     # and 10. Odd fingers have their gate contacts on top.
     set l 0.18
-    set yp 22.8
-    place output_m78 xm78 $xc $yp
+    place output_m78 xm78 $xc [expr {$pbus + 1.45 + 2.75}]
     lassign $placed(xm78) x1 y1 x2 y2
     lassign [gates xm78 0.32] gtop gbot
     set lower [expr {$y1 + 0.4}]
@@ -1640,44 +1757,90 @@ proc draw_output {} {
     }
 
     # ------------------------------------------------------------------------
-    # Cascodes M7c/M8c
+    # Switched cascodes S_p
     # ------------------------------------------------------------------------
 
-    # Eighteen fingers of 4.25 um with a dummy at each end, tied to the
-    # source next to it (gate, drain and source on P7 or P8).
+    # Two rows of eighteen 8.5 um fingers, P7 on the left and P8 on the
+    # right, each with a dummy at both ends tied to its sources. A unit is
+    # the finger pair on one drain strip, in the order OUT D D OUT OUT D D
+    # OUT, so XM7CA and XM7CB share a centroid, and so do XM8CB and XM8CA.
+    # The right row is the mirror image of the left with GPA and GPB
+    # exchanged: XM7CA faces XM8CB and XM7CB faces XM8CA.
     set l 0.3
-    foreach instance {xm7c xm8c} sign {-1 1} drop {8 9} {
-        place output_mc $instance [expr {$xc + $sign * 10.665}] 24.205
+    set units {OUT D D OUT OUT D D OUT}
+    foreach instance {xm7c xm8c} sign {-1 1} gate_of {{OUT GPA D GPB} {OUT GPB D GPA}} {
+        output_put output_sp $instance [expr {$xc + $sign * 10.665 - 5.165}] [expr {$pbus + 3.3}]
         lassign $placed($instance) x1 y1 x2 y2
         set gtop  [lindex [gates $instance 0.32] 0]
         set lower [expr {$y1 + 0.4}]
-        set bus   [expr {$sign < 0 ? $outbus : $dbus}]
         foreach k {0 1 3 5 7 9 11 13 15 17 18} {
             load_drop [strip $instance $l $k] $lower $pbus
         }
-        for {set k 2} {$k <= 16} {incr k 2} {
-            load_drop [strip $instance $l $k] $lower $bus
+        foreach unit $units k {2 4 6 8 10 12 14 16} {
+            set x [strip $instance $l $k]
+            load_drop $x $lower [expr {$unit eq "OUT" ? $outbus : $dbus}]
+            hwire m1 $gtop [finger $instance $l [expr {$k - 1}]] [finger $instance $l $k] 0.23
+
+            # GPA lands on its m2 line over the bars, GPB climbs on m1
+            if {[dict get $gate_of $unit] eq "GPA"} {
+                via1 $x $gtop
+                lappend gpa_bars $x
+            } else {
+                vwire m1 $x $gtop $gpb 0.23
+            }
         }
-        hwire m1 $gtop [finger $instance $l 1] [finger $instance $l 16] 0.23
         foreach {k i} {0 0 18 17} {
             set xs [strip $instance $l $k]
             set xf [finger $instance $l $i]
             rect m1 [expr {$xs - 0.145}] [expr {$y2 - 0.3}] [expr {$xs + 0.145}] [expr {$gtop + 0.115}]
             rect m1 [expr {min($xs, $xf) - 0.145}] [expr {$gtop - 0.115}] [expr {max($xs, $xf) + 0.145}] [expr {$gtop + 0.115}]
         }
-        load_drop [finger $instance $l $drop] $gtop $vbpc
     }
-    hwire m1 $vbpc 1.0 [finger xm8c $l 9] 0.3
+
+    # The GPA line drops to m1 over M7/M8, whose source risers climb through
+    # it on m2 to the VDD ring.
+    set left_end  [expr {$xc - 4.9}]
+    set right_end [expr {$xc + 4.9}]
+    hwire m2 $gpa [expr {$gp_x - 0.96}] $left_end 0.3
+    hwire m1 $gpa $left_end $right_end 0.23
+    hwire m2 $gpa $right_end [lindex $gpa_bars end] 0.3
+    via1 $left_end $gpa
+    via1 $right_end $gpa
+    hwire m1 $gpb [strip xm7c $l 4] [expr {$width - $gp_x + 0.96}] 0.23
+
+    # P7 and P8, D and OUT buses
     hwire m1 $pbus [strip xm7c $l 0] [strip xm78 0.18 4] 0.3
     hwire m1 $pbus [strip xm78 0.18 7] [strip xm8c $l 18] 0.3
+    hwire m1 $dbus [strip xm7c $l 4] [strip xm8c $l 14] 0.3
+    hwire m1 $outbus [strip xm7c $l 2] [expr {$xc + 20.8}] 0.3
+    hwire m1 $vbpc 1.0 [expr {$width - $gp_x - 0.48}] 0.3
 
-    # D and OUT buses
-    hwire m1 $dbus [strip xc9 0.25 1] [strip xm8c $l 16] 0.3
-    hwire m1 $outbus [strip xm7c $l 2] [expr {$width - 1.0}] 0.3
+    # ------------------------------------------------------------------------
+    # Cascode gate drivers, PMOS half
+    # ------------------------------------------------------------------------
+
+    # XGAP on the left and XGBP on the right, in the well beside the S_p rows.
+    # The source climbs to the VDD ring, the drain to its gate line, and the
+    # gate takes its phase from the riser below.
+    set l 0.15
+    foreach instance {xgap xgbp} sign {-1 1} line [list $gpa $gpb] {
+        set gate_x [expr {$xc + $sign * ($xc - $ch_x)}]
+        output_put output_dp $instance [expr {$gate_x - 0.075}] 38.5
+        lassign [gates $instance 0.32] - pad
+        set drain  [expr {$gate_x - $sign * 0.24}]
+        set source [expr {$gate_x + $sign * 0.24}]
+        via1 $gate_x $pad
+        vwire m2 $gate_x $pad [expr {$sign < 0 ? $cha : $chb}] 0.26
+        vwire m1 $drain 39.5 $line 0.23
+        vwire m1 $source 39.5 $pring 0.23
+    }
+
+    # left drain onto the m2 GPA line
+    via1 [expr {$ch_x + 0.24}] $gpa
 
     # n-well ring, strapped up to the VDD rail
-    load_nwell [expr {$xc - 17.0}] 17.8 [expr {$xc + 17.0}] $pring
-    load_mcon [expr {$xc - 16.6}] $pring [expr {$xc + 16.6}]
+    load_nwell [expr {$xc - 19.5}] [expr {$pbus - 0.8}] [expr {$xc + 19.5}] $pring
+    load_mcon [expr {$xc - 19.1}] $pring [expr {$xc + 19.1}]
     foreach x [list [expr {$xc - 14.0}] [expr {$xc + 14.0}]] {
         vwire m1 $x [expr {$pring + 0.6}] [expr {$height - 1.1}] 1.2
     }
@@ -1701,33 +1864,47 @@ proc draw_output {} {
     via3 $tab $tap
     hwire m3 $tap $tab [expr {$tab + 0.8}] 0.34
     via2 [expr {$tab + 0.8}] $tap
-    vwire m2 [expr {$tab + 0.8}] $tap $outbus
+    vwire m2 [expr {$tab + 0.8}] $tap $outpin
     via1 [expr {$tab + 0.8}] $outbus
 
     # ------------------------------------------------------------------------
-    # Rails and ports
+    # Rails, ports and net labels
     # ------------------------------------------------------------------------
 
     rect m1 0 0 $width 1.0
     rect m1 0 [expr {$height - 1.0}] $width $height
     vwire m2 $aline 0.15 $gates78
     vwire m2 $bline 0.15 $gates78
-    foreach y [list $vbpc $vbnc] {
+    foreach y [list $vbpc $vbnc $cha $chb] {
         via1 1.0 $y
         hwire m2 $y 0.15 1.0 0.3
     }
-    via1 [expr {$width - 1.0}] $outbus
-    hwire m2 $outbus [expr {$width - 1.0}] [expr {$width - 0.15}] 0.3
+    hwire m2 $outpin [expr {$tab + 0.8}] [expr {$width - 0.15}] 0.3
 
     pin_rect VDD  m1 0 [expr {$height - 1.0}] 1.0 $height 1
     pin_rect VSS  m1 0 0 1.0 1.0 2
     pin_rect A    m2 [expr {$aline - 0.15}] 0 [expr {$aline + 0.15}] 1.0 3
     pin_rect B    m2 [expr {$bline - 0.15}] 0 [expr {$bline + 0.15}] 1.0 4
-    pin_rect OUT  m2 [expr {$width - 0.5}] [expr {$outbus - 0.15}] $width [expr {$outbus + 0.15}] 5
+    pin_rect OUT  m2 [expr {$width - 0.5}] [expr {$outpin - 0.15}] $width [expr {$outpin + 0.15}] 5
     pin_rect VBPC m2 0 [expr {$vbpc - 0.15}] 0.5 [expr {$vbpc + 0.15}] 6
     pin_rect VBNC m2 0 [expr {$vbnc - 0.15}] 0.5 [expr {$vbnc + 0.15}] 7
+    pin_rect CHA  m2 0 [expr {$cha - 0.15}] 0.5 [expr {$cha + 0.15}] 8
+    pin_rect CHB  m2 0 [expr {$chb - 0.15}] 0.5 [expr {$chb + 0.15}] 9
     port VDD use power
     port VSS use ground
+
+    foreach {name layer x y} [list \
+        P7  m1 [expr {$xc - 8.0}]  $pbus \
+        P8  m1 [expr {$xc + 8.0}]  $pbus \
+        D   m1 $xc                 $dbus \
+        GPA m2 [expr {$xc - 8.0}]  $gpa \
+        GPB m1 [expr {$xc - 8.0}]  $gpb \
+        N9  m2 $xc                 $track(N9) \
+        N10 m2 $xc                 $track(N10) \
+        S9  m2 $xc                 $track(S9) \
+        S10 m2 $xc                 $track(S10)] {
+        output_label $name $layer $x $y
+    }
 
     save core_output
 }
