@@ -1159,6 +1159,310 @@ proc draw_input {} {
 }
 
 # ============================================================================
+# Input chopper S_in and its phase complements
+# ============================================================================
+
+# ----------------------------------------------------------------------------
+# Mirrored drawing
+# ----------------------------------------------------------------------------
+
+# Side b of core_chop is side a reflected about the centre line. Its routing
+# is written once, in the coordinates of side a, and passes through chop_x.
+proc chop_x {side x} {
+    global chop
+    if {$side eq "a"} { return $x }
+    expr {$chop(width) - $x}
+}
+
+proc chop_rect {side layer x1 y1 x2 y2} {
+    set u [chop_x $side $x1]
+    set v [chop_x $side $x2]
+    rect $layer [expr {min($u, $v)}] $y1 [expr {max($u, $v)}] $y2
+}
+
+proc chop_hwire {side layer y x1 x2 {width 0.23}} {
+    hwire $layer $y [chop_x $side $x1] [chop_x $side $x2] $width
+}
+
+proc chop_vwire {side layer x y1 y2 {width 0.26}} {
+    vwire $layer [chop_x $side $x] $y1 $y2 $width
+}
+
+proc chop_via1 {side x y} {
+    via1 [chop_x $side $x] $y
+}
+
+# Via from a met1 strip or column onto the track of net. The track is drawn
+# last, from the first to the last x that landed on it.
+proc chop_land {side x net} {
+    upvar track track reach reach
+    set x [chop_x $side $x]
+    via1 $x $track($net)
+    lappend reach($net) $x
+}
+
+# Places a device cell with its core centred on x and its core bottom at y.
+# Side b gets the cell flipped, so that the alternating gate contacts of the
+# NMOS mirror too.
+proc chop_place {side cell instance x y} {
+    global core
+    lassign $core($cell) x1 y1 x2 y2
+    set origin_y [expr {$y - $y1}]
+    if {$side eq "a"} {
+        place $cell $instance [expr {$x - ($x1 + $x2) / 2.0}] $origin_y
+        return
+    }
+    set origin_x [expr {[chop_x b $x] + ($x1 + $x2) / 2.0}]
+    box values 0 0 0 0
+    getcell $cell h child 0 0 parent [format %.3fum $origin_x] [format %.3fum $origin_y]
+    identify $instance
+}
+
+# n-tap on the centre line y from x1 to x2, contacted up to met1, drawn as
+# sky130::subconn_draw draws a p-tap
+proc chop_ntap {x1 x2 y} {
+    set y1 [expr {$y - 0.085}]
+    set y2 [expr {$y + 0.085}]
+    rect nsc $x1 $y1 $x2 $y2
+    rect li  [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
+    rect nsd [expr {$x1 - 0.12}] $y1 [expr {$x2 + 0.12}] $y2
+    area [expr {$x1 + 0.3}] $y1 [expr {$x2 - 0.3}] $y2
+    sky130::mcon_draw horz
+}
+
+# ----------------------------------------------------------------------------
+# core_chop: S_in transmission gates and the CHA and CHB inverters
+# ----------------------------------------------------------------------------
+
+proc draw_chop {} {
+    global chop
+
+    set width  52.0
+    set height 5.65
+    set centre [expr {$width / 2.0}]
+
+    # chop keeps the outline and the port heights for the core
+    array set chop [list width $width height $height]
+
+    # device cells
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
+    device chop_sn ${nfet}_lvt {w 1.5 l 0.15 nf 8 guard 0}      nfetlvt
+    device chop_sp ${pfet}_lvt {w 2 l 0.35 nf 6 botc 0 guard 0} pfetlvt
+    device chop_in $nfet       {w 1 l 0.15 topc 0 guard 0}      nfet
+    device chop_ip $pfet       {w 2 l 0.15 botc 0 guard 0}      pfet
+    load core_chop
+
+    # ------------------------------------------------------------------------
+    # Floor plan
+    # ------------------------------------------------------------------------
+
+    # One row of devices between the VDD rail at the bottom and the VSS rail
+    # on top. CHA and CHB run under the row, CHA_B and CHB_B over it, and
+    # INP, IN_A or IN_B, and INN over the diffusion, IN_A and IN_B in the
+    # middle so that each couples to INP and INN alike.
+    array set track {
+        CHA   1.3    CHB   1.8
+        INP   2.3    IN_A  2.8    IN_B  2.8    INN  3.3
+        CHA_B 3.85   CHB_B 4.35
+    }
+    set low_gate  $track(CHB)
+    set high_gate $track(CHA_B)
+    set n_bottom  [expr {$low_gate + 0.275}]
+    set p_bottom  [expr {$high_gate - 0.32 - 2.0}]
+    set vdd_tap   0.8
+    set vss_tap   [expr {$height - 0.75}]
+    set well_low  0.5
+    set well_high 4.1
+
+    # port heights on either edge
+    array set port {
+        CHA 1.3  CHB 2.3  INP 3.3  IN_A 4.3
+                          INN 3.3  IN_B 4.3
+    }
+
+    # core centres on side a, from the edge inwards
+    set outer_n   5.05
+    set outer_p   9.9
+    set inner_p   14.7
+    set inner_n   19.55
+    set invert_n  23.3
+    set invert_p  24.88
+
+    # inverter gate drops
+    set low_drop  22.6
+    set high_drop 25.55
+
+    # gate length, fingers and core bottom of the switches
+    array set shape [list \
+        chop_sn [list 0.15 8 $n_bottom] \
+        chop_sp [list 0.35 6 $p_bottom]]
+
+    # ------------------------------------------------------------------------
+    # Rails and wells
+    # ------------------------------------------------------------------------
+
+    rect m1 0 0 $width 1.0
+    rect m1 0 [expr {$height - 1.0}] $width $height
+
+    # The substrate tap sits 0.75 um below the top edge, clear of the tap
+    # ring that the input section draws over the shared VSS rail.
+    area 1.0 [expr {$vss_tap - 0.085}] [expr {$width - 1.0}] [expr {$vss_tap + 0.085}]
+    sky130::subconn_draw
+    area 1.3 [expr {$vss_tap - 0.085}] [expr {$width - 1.3}] [expr {$vss_tap + 0.085}]
+    sky130::mcon_draw horz
+
+    # one well for the PMOS pair of each side, one for the inverter PMOS
+    set spread [expr {3 * [pitch 0.35] + 0.445}]
+    set wells [list \
+        [expr {$outer_p - $spread}]            [expr {$inner_p + $spread}] \
+        [expr {$centre - 1.9}]                 [expr {$centre + 1.9}] \
+        [chop_x b [expr {$inner_p + $spread}]] [chop_x b [expr {$outer_p - $spread}]]]
+    foreach {x1 x2} $wells {
+        rect nwell $x1 $well_low $x2 $well_high
+        chop_ntap [expr {$x1 + 0.5}] [expr {$x2 - 0.5}] $vdd_tap
+    }
+
+    # ------------------------------------------------------------------------
+    # Transmission gates
+    # ------------------------------------------------------------------------
+
+    # Side a holds the phase A gate (INP to IN_A) outside and the phase B
+    # gate (INN to IN_A) inside, NMOS outermost; side b holds the gates to
+    # IN_B in the same places. Even strips take the input, odd strips the
+    # output. The NMOS gate contacts alternate between the rows, so both
+    # straps meet on a column on the side away from the PMOS.
+    #   side  instance  cell     centre     input  gate   column
+    set switches [list \
+        a     xsapn     chop_sn  $outer_n   INP    CHA    -1 \
+        a     xsapp     chop_sp  $outer_p   INP    CHA_B   0 \
+        a     xsbnp     chop_sp  $inner_p   INN    CHB_B   0 \
+        a     xsbnn     chop_sn  $inner_n   INN    CHB     1 \
+        b     xsann     chop_sn  $outer_n   INN    CHA    -1 \
+        b     xsanp     chop_sp  $outer_p   INN    CHA_B   0 \
+        b     xsbpp     chop_sp  $inner_p   INP    CHB_B   0 \
+        b     xsbpn     chop_sn  $inner_n   INP    CHB     1]
+
+    foreach {side instance cell x input gate column} $switches {
+        lassign $shape($cell) l nf bottom
+        set p      [pitch $l]
+        set output [dict get {a IN_A b IN_B} $side]
+        chop_place $side $cell $instance $x $bottom
+
+        for {set k 0} {$k <= $nf} {incr k} {
+            chop_land $side [expr {$x + ($k - $nf / 2.0) * $p}] [expr {$k % 2 ? $output : $input}]
+        }
+
+        set span [expr {($nf - 1) / 2.0 * $p}]
+        if {$column == 0} {
+            chop_hwire $side m1 $high_gate [expr {$x - $span}] [expr {$x + $span}]
+            set strap $x
+        } else {
+            set strap [expr {$x + $column * ($nf / 2.0 * $p + 0.42)}]
+            foreach y [list $low_gate $high_gate] {
+                chop_hwire $side m1 $y $strap [expr {$x - $column * $span}]
+            }
+        }
+        chop_vwire $side m1 $strap $track($gate) $high_gate
+        chop_land $side $strap $gate
+    }
+
+    # ------------------------------------------------------------------------
+    # Phase complements
+    # ------------------------------------------------------------------------
+
+    # The CHA inverter on side a and the CHB inverter as its mirror image.
+    # The NMOS has its gate contact below and the PMOS above, so that each
+    # source strip runs straight to its rail. A single 0.15 um finger has
+    # its strips 0.22 um either side, closer than the pitch of the switches.
+    set offset 0.22
+    foreach {side n_instance p_instance gate output} {
+        a xian xiap CHA CHA_B
+        b xibn xibp CHB CHB_B
+    } {
+        chop_place $side chop_in $n_instance $invert_n $n_bottom
+        chop_place $side chop_ip $p_instance $invert_p $p_bottom
+
+        # sources
+        chop_vwire $side m1 [expr {$invert_n - $offset}] [expr {$n_bottom + 0.5}] [expr {$height - 0.5}] 0.23
+        chop_vwire $side m1 [expr {$invert_p + $offset}] 0.5 [expr {$p_bottom + 1.0}] 0.23
+
+        # drains, joined and taken up to the complement track
+        set join [expr {$n_bottom + 0.5}]
+        chop_hwire $side m1 $join [expr {$invert_n + $offset}] [expr {$invert_p - $offset}]
+        chop_vwire $side m1 [expr {$invert_n + $offset}] $join $track($output) 0.23
+        chop_land $side [expr {$invert_n + $offset}] $output
+
+        # gates, each contact out beside its device and down to the track
+        foreach {y x drop} [list $low_gate $invert_n $low_drop $high_gate $invert_p $high_drop] {
+            chop_hwire $side m1 $y $x $drop
+            chop_vwire $side m1 $drop $track($gate) $y
+            chop_land $side $drop $gate
+        }
+    }
+
+    # ------------------------------------------------------------------------
+    # Edge ports
+    # ------------------------------------------------------------------------
+
+    # CHA and INN run straight out. CHB, INP, IN_A and IN_B jog on met1
+    # columns near the edge, the IN_A column inboard of the INP one, so that
+    # no stub crosses a track.
+    #   name  side  column
+    set jogs {
+        CHB   a     0.9
+        INP   a     1.5
+        IN_A  a     2.1
+        IN_B  b     2.1
+    }
+    foreach {name side column} $jogs {
+        chop_land $side $column $name
+        chop_vwire $side m1 $column $track($name) $port($name)
+        chop_via1 $side $column $port($name)
+        chop_rect $side m2 0 [expr {$port($name) - 0.15}] $column [expr {$port($name) + 0.15}]
+    }
+    lappend reach(CHA) 0
+    lappend reach(INN) $width
+
+    # tracks
+    foreach net [array names reach] {
+        set y $track($net)
+        rect m2 [tcl::mathfunc::min {*}$reach($net)] [expr {$y - 0.15}] \
+                [tcl::mathfunc::max {*}$reach($net)] [expr {$y + 0.15}]
+    }
+
+    # complements, named but not ported
+    foreach net {CHA_B CHB_B} {
+        area $centre [expr {$track($net) - 0.15}] [expr {$centre + 0.3}] [expr {$track($net) + 0.15}]
+        label $net c m2
+    }
+
+    # pins
+    set index 0
+    foreach {name position} [list \
+        VDD  0.5 \
+        VSS  [expr {$height - 0.5}] \
+        INP  $port(INP) \
+        INN  $port(INN) \
+        IN_A $port(IN_A) \
+        IN_B $port(IN_B) \
+        CHA  $port(CHA) \
+        CHB  $port(CHB)] {
+        set low  [expr {$position - 0.15}]
+        set high [expr {$position + 0.15}]
+        switch $name {
+            VDD - VSS  { pin_rect $name m1 0 [expr {$position - 0.5}] 1.0 [expr {$position + 0.5}] [incr index] }
+            INN - IN_B { pin_rect $name m2 [expr {$width - 0.5}] $low $width $high [incr index] }
+            default    { pin_rect $name m2 0 $low 0.5 $high [incr index] }
+        }
+        set chop($name) $position
+    }
+    port VDD use power
+    port VSS use ground
+    save core_chop
+}
+
+# ============================================================================
 # Load and output stage
 # ============================================================================
 
