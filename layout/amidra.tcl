@@ -1133,8 +1133,8 @@ proc draw_input {} {
     foreach {name edge position} [list \
         VDD  rail   [expr {$height - 0.5}] \
         VSS  rail   0.5 \
-        INP  left   $input(INP) \
-        INN  right  $input(INN) \
+        IN_A left   $input(INP) \
+        IN_B right  $input(INN) \
         A    top    $a_pin \
         B    top    $b_pin \
         GD_A left   $gd_y \
@@ -2238,8 +2238,9 @@ proc stack {x y} {
 }
 
 proc draw_core {} {
-    global core_size core_pin placed input
+    global core_size core_pin placed input chop
 
+    draw_chop
     draw_input
     draw_load
     draw_output
@@ -2250,13 +2251,17 @@ proc draw_core {} {
     set side   3.0
     set width  [expr {62.0 + 2 * $side}]
     set input_x0 [expr {$side + 5.0}]
-    set load_y [expr {$input(height) + 3.0}]
+    set input_y [expr {$chop(height) - 1.0}]
+    set input_top [expr {$input_y + $input(height)}]
+    set load_y [expr {$input_top + 3.0}]
     set out_y  [expr {$load_y + 39.5 + 2.0}]
     set height [expr {$out_y + 58.7}]
     array set core_size [list width $width height $height out_vss [expr {$out_y + 0.5}]]
 
+    # The chopper row shares its VSS rail with the input section above it
     load amidra_core
-    block core_input  input_0  $input_x0 0
+    block core_chop   chop_0   $input_x0 0
+    block core_input  input_0  $input_x0 $input_y
     block core_load   load_0   $side  $load_y
     block core_output output_0 $side  $out_y
 
@@ -2264,8 +2269,8 @@ proc draw_core {} {
     # Rails and straps
     # ------------------------------------------------------------------------
 
-    set vss_rails [list 0.5 [expr {$load_y + 0.5}] [expr {$out_y + 0.5}]]
-    set vdd_rails [list [expr {$input(height) - 0.5}] [expr {$load_y + 39.0}] [expr {$height - 0.5}]]
+    set vss_rails [list [expr {$input_y + 0.5}] [expr {$load_y + 0.5}] [expr {$out_y + 0.5}]]
+    set vdd_rails [list 0.5 [expr {$input_top - 0.5}] [expr {$load_y + 39.0}] [expr {$height - 0.5}]]
     foreach y [concat $vss_rails $vdd_rails] {
         rect m1 0 [expr {$y - 0.5}] $width [expr {$y + 0.5}]
     }
@@ -2301,10 +2306,43 @@ proc draw_core {} {
     set jog [expr {$load_y - 1.5}]
     foreach {from to} [list [expr {$input_x0 + 24.5}] [expr {$side + 26.32}] \
                             [expr {$input_x0 + 27.5}] [expr {$side + 35.68}]] {
-        vwire m2 $from $input(height) $jog 0.3
+        vwire m2 $from $input_top $jog 0.3
         hwire m2 $jog $from $to 0.3
         vwire m2 $to $jog $load_y 0.3
         vwire m2 $to [expr {$load_y + 39.5}] $out_y 0.3
+    }
+
+    # ------------------------------------------------------------------------
+    # Chopper joins
+    # ------------------------------------------------------------------------
+
+    # IN_A and IN_B rise from the chopper row to the input section on met3
+    # in the side gaps, mirror images of each other. CHA and CHB rise on
+    # met3 beside the VSS strap to the output section, and bridge on met4
+    # over the tab of the second C_out plate.
+    set right_in [expr {$input_x0 + $input(width)}]
+    foreach net {IN_A IN_B} x [list 5.5 [expr {$width - 5.5}]] from [list $input_x0 $right_in] {
+        set low  $chop($net)
+        set high [expr {$input_y + $input([dict get {IN_A INP IN_B INN} $net])}]
+        foreach y [list $low $high] {
+            hwire m2 $y $x $from 0.3
+            via2 $x $y
+        }
+        vwire m3 $x $low $high 0.4
+    }
+
+    set tab_y [expr {$load_y + 19.75}]
+    foreach net {CHA CHB} x {3.05 3.85} high [list [expr {$out_y + 7.9}] [expr {$out_y + 18.45}]] {
+        set low $chop($net)
+        hwire m2 $low $x $input_x0 0.3
+        hwire m2 $high $side $x 0.3
+        foreach y [list $low $high] { via2 $x $y }
+        set under [expr {$tab_y - 1.2}]
+        set over  [expr {$tab_y + 1.2}]
+        vwire m3 $x $low $under 0.3
+        vwire m3 $x $over $high 0.3
+        foreach y [list $under $over] { via3 $x $y }
+        vwire m4 $x $under $over 0.3
     }
 
     # ------------------------------------------------------------------------
@@ -2312,24 +2350,25 @@ proc draw_core {} {
     # ------------------------------------------------------------------------
 
     # core_pin(NET) keeps the height of each side port for the top cell
-    set right_in [expr {$input_x0 + $input(width)}]
     set right_out [expr {$side + 62.0}]
     set index 1
     foreach {name edge y from} [list \
-        INP    left  $input(INP)              $input_x0 \
-        G_A    left  $input(G)                $input_x0 \
-        GD_A   left  $input(GD)               $input_x0 \
-        VBP    left  $input(VBP)              $input_x0 \
-        VBN    left  $input(VBN)              $input_x0 \
-        PD     left  $input(PD)               $input_x0 \
+        INP    left  $chop(INP)               $input_x0 \
+        CHA    left  $chop(CHA)               $input_x0 \
+        CHB    left  $chop(CHB)               $input_x0 \
+        G_A    left  [expr {$input_y + $input(G)}]   $input_x0 \
+        GD_A   left  [expr {$input_y + $input(GD)}]  $input_x0 \
+        VBP    left  [expr {$input_y + $input(VBP)}] $input_x0 \
+        VBN    left  [expr {$input_y + $input(VBN)}] $input_x0 \
+        PD     left  [expr {$input_y + $input(PD)}]  $input_x0 \
         FAST   left  [expr {$load_y + 34.0}]  $side \
         FAST_B left  [expr {$load_y + 31.6}]  $side \
         PD_B   left  [expr {$load_y + 37.4}]  $side \
         VBPC   left  [expr {$out_y + 27.07}]  $side \
         VBNC   left  [expr {$out_y + 14.875}] $side \
-        INN    right $input(INN)              $right_in \
-        G_B    right $input(G)                $right_in \
-        GD_B   right $input(GD)               $right_in \
+        INN    right $chop(INN)               $right_in \
+        G_B    right [expr {$input_y + $input(G)}]   $right_in \
+        GD_B   right [expr {$input_y + $input(GD)}]  $right_in \
         OUT    right [expr {$out_y + 16.8}]   $right_out] {
         set core_pin($name) $y
         if {$edge eq "left"} {
@@ -2338,7 +2377,7 @@ proc draw_core {} {
             edge_port $name $y $from $width [incr index]
         }
     }
-    foreach {name y} [list VSS 0.5 VDD [expr {$height - 0.5}]] {
+    foreach {name y} [list VSS [expr {$input_y + 0.5}] VDD [expr {$height - 0.5}]] {
         pin_rect $name m1 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}] [incr index]
     }
     port VDD use power
@@ -2422,7 +2461,9 @@ proc draw_top {} {
         EN    $bias_x [expr {$bias_y - $bias_pin(EN)}]    $width \
         INP   $core_x $core_pin(INP) 0.0 \
         INN   [expr {$right - 1.5}] $core_pin(INN) $width \
-        OUT   [expr {$right - 1.5}] $core_pin(OUT) $width] {
+        OUT   [expr {$right - 1.5}] $core_pin(OUT) $width \
+        CHA   $core_x $core_pin(CHA) 0.0 \
+        CHB   $core_x $core_pin(CHB) 0.0] {
         edge_port $name $y $x1 $x2 [incr index]
     }
     foreach {name y} [list VSS $top_vss VDD [expr {$core_size(height) - 0.5}]] {
