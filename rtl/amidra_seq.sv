@@ -2,24 +2,8 @@
 // amidra_seq.sv -- chopper sequencer of AMIDRA's chopped offset mode
 // ============================================================================
 
-// Drives the chopper phases of the buffer from the SAR's clock (AMIDRA
-// architecture, section 7.2). CHA closes phase A, CHB phase B, and PHASE
-// gives the phase of the acquisition in progress (0 A, 1 B).
-//
-// Reset (asynchronous, active low, released synchronously by the SAR) opens
-// both phases at once, and phase A closes on the first CLK edge after release.
-// A falling edge of SAMPLE is seen at the CLK edge where SAMPLE is 0 and its
-// registered copy is 1. There a swap starts if the target phase differs from
-// the closed one: the target is the other phase when CHOP is 1 and phase A
-// when CHOP is 0. The closed phase opens at that edge, both stay open for
-// DEAD cycles, and then the other phase closes and PHASE follows it. The SAR
-// leaves at least DEAD + 2 cycles between acquisitions, so a swap never
-// starts or ends while SAMPLE is high. Reset and the first close after it
-// may move the phases while SAMPLE is high (AMIDRA design review, section 5,
-// minor finding M1).
-//
-// Registers only, one clock, no latch. CHA, CHB and PHASE are flip-flop
-// outputs with no logic after them, so a glitch can never close both phases.
+// CHA, CHB and PHASE come straight from flip-flops with no logic after them,
+// so a glitch can never close both phases.
 
 module amidra_seq #(
     parameter int DEAD = 1              // CLK cycles with both phases open

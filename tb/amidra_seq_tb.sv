@@ -2,23 +2,9 @@
 // amidra_seq_tb.sv -- self-checking Icarus testbench of the chopper sequencer
 // ============================================================================
 
-// Runs amidra_seq against a reference model of the sequence (AMIDRA
-// architecture, section 7.3). Each harness drives SAMPLE, CHOP and RST_N from its own fixed
-// seed for a fixed number of CLK cycles: acquisitions of random length and
-// spacing (the spacing at least DEAD + 2 cycles, often exactly that), CHOP
-// toggled at random cycles, and reset asserted at random points within a
-// cycle and released just after a CLK edge, as the SAR does. The harnesses
-// cover DEAD = 1 (the default) and DEAD = 3.
-//
-// A harness counts one failure for each of these:
-//   - an X or Z on any output from the first reset on (the reset test);
-//   - CHA and CHB both high at any instant;
-//   - a change of CHA, CHB or PHASE at a CLK edge where SAMPLE is high just
-//     before or just after it, except reset and the first close after its
-//     release (AMIDRA design review, section 5, minor finding M1);
-//   - any output that differs from the reference model;
-//   - a situation that the run should have met and did not (coverage).
-// The top prints "amidra_seq_tb: failures = N" as its last line.
+// Reset and the first close after its release may change the phase while
+// SAMPLE is high, so the swap check exempts them. The last line printed is
+// "amidra_seq_tb: failures = N".
 
 `timescale 1ns / 10ps
 
