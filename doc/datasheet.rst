@@ -332,8 +332,12 @@ rout to mid-supply and cout to VSS. VDD draws iq plus ksrc times the sourced
 current and ksnk times the sunk one, and the currents scale with the
 reference current at IBIAS. EN blends in the same way as RNG: with EN low
 the output stage and rout carry no current, OUT floats with only a 1 TOhm
-leak to VSS, IBIAS sees 5 kOhm to VSS, and VDD draws iq_off. Cross, timer,
-transition, idtmod and absdelay are not used.
+leak to VSS, IBIAS sees 5 kOhm to VSS, and VDD draws iq_off. CHA and CHB
+blend in the same way. vos is the input offset in phase A (CHA high) and
+changes sign in phase B (CHB high). With both phases open, as in the dead
+time between them, the output stage and rout carry no current and OUT holds
+on cout, while VDD still draws iq. Cross, timer, transition, idtmod and
+absdelay are not used.
 
 The parameters below were fitted at tt by the model testbench in the
 sign-off run of section 5.1.
@@ -359,7 +363,7 @@ sign-off run of section 5.1.
 +-------------+----------------------------------------------+------------+------------+-------+
 | ksrc, ksnk  | supply overhead per load ampere (step)       | 0.16, 1.25 | 0.06, 1.08 |       |
 +-------------+----------------------------------------------+------------+------------+-------+
-| vos         | systematic input offset (transfer)           | 50         |            | uV    |
+| vos         | systematic input offset, phase A (transfer)  | 50         |            | uV    |
 +-------------+----------------------------------------------+------------+------------+-------+
 | iq_off      | supply current with EN low (off testbench)   | 0.62       | 0.53       | nA    |
 +-------------+----------------------------------------------+------------+------------+-------+
@@ -421,6 +425,31 @@ Its run of 2026-12-25 gave a largest difference of the sampled values of
 0.0051 LSB (target at most 0.5 LSB), and the transistors took 12.7 times
 as long as the model (37.5 s against 3.0 s for the 50 acquisitions).
 
+The chopped replay converts the first 32 levels of the same sequence in
+pairs, each level acquired in phase A and then in phase B. Before each
+acquisition the preset switch puts the opposite end of the range on the
+sampling capacitor (1.05 V for a level below 0.90 V, 0.75 V otherwise). CHA
+and CHB are driven by sources with 1 ns edges. The closed phase opens one
+20 ns clock cycle after SAMPLE falls, and the other phase closes one cycle
+later. The model runs with vos = 8 mV (3 sigma of the buffer's offset)
+beside the same card with no offset in the plain mode, each with its own
+sampler, and the pair means of the two are compared. The model testbench
+prints the worst pair (own row model_chop, at most 0.5 LSB) and half the
+difference between the phase A and phase B samples, averaged over the pairs.
+It fails when that half-difference is more than 10 % away from -8 mV,
+because the offset then did not follow the phases and the pair figure
+proves nothing. The figures below come from a run by hand at tt on a card
+built from the table of section 8.1, with the PDK's tt models included as
+the sign-off header includes them. The deck took 8.1 s.
+
++-------------------------------------------+-----------+------+
+| Figure                                    | tt        | Unit |
++===========================================+===========+======+
+| worst pair mean against the plain model   | 0.0017    | LSB  |
++-------------------------------------------+-----------+------+
+| half-difference of phase A and phase B    | -7.998    | mV   |
++-------------------------------------------+-----------+------+
+
 8.4 Compiling and using the model
 ---------------------------------
 
@@ -435,13 +464,14 @@ through a subcircuit with the cell's pins:
   .endc
 
   .model amidra_model amidra_va iq_fast=104.4u gm_fast=1.066m ...
-  .subckt amidra VDD VSS IBIAS RNG INP INN OUT EN
-  NDUT VDD VSS IBIAS RNG INP INN OUT EN amidra_model
+  .subckt amidra VDD VSS IBIAS RNG INP INN OUT EN CHA CHB
+  NDUT VDD VSS IBIAS RNG INP INN OUT EN CHA CHB amidra_model
   .ends amidra
 
 The model testbench writes the fitted card of each corner as model.spice in
 its run folder (build/signoff/amidra/spec/model/CORNER/), ready to include.
-Tie EN to VDD where the model stands in for a buffer that is always on.
+Tie EN and CHA to VDD and CHB to VSS where the model stands in for a plain
+buffer that is always on.
 
 9. Layout
 =========

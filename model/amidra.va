@@ -5,10 +5,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module amidra_va(vdd, vss, ibias, rng, inp, inn, out, en);
+module amidra_va(vdd, vss, ibias, rng, inp, inn, out, en, cha, chb);
 
-    inout vdd, vss, ibias, rng, inp, inn, out, en;
-    electrical vdd, vss, ibias, rng, inp, inn, out, en;
+    inout vdd, vss, ibias, rng, inp, inn, out, en, cha, chb;
+    electrical vdd, vss, ibias, rng, inp, inn, out, en, cha, chb;
     electrical drive;
 
     // ------------------------------------------------------------------------
@@ -49,7 +49,7 @@ module amidra_va(vdd, vss, ibias, rng, inp, inn, out, en);
     // Parameters, both ranges
     // ------------------------------------------------------------------------
 
-    parameter real vos        = 0.0     from (-0.1:0.1); // input offset (V)
+    parameter real vos        = 0.0     from (-0.1:0.1); // input offset in phase A (V)
     parameter real ibias_nom  = 1e-6    from (0:inf);    // reference current characterised (A)
     parameter real vbias_nom  = 0.6     from (0:inf);    // IBIAS pin voltage at ibias_nom (V)
     parameter real vrng_slope = 0.02    from (0:inf);    // width of the range transition (V)
@@ -58,6 +58,7 @@ module amidra_va(vdd, vss, ibias, rng, inp, inn, out, en);
     parameter real rleak      = 1e12    from (0:inf);    // OUT to VSS with EN low (Ohm)
 
     real sel, on, scale, supply, iq_off;
+    real phase_a, phase_b, closed, polarity;
     real iq, gm, beta, isrc, isnk, rout, cout, tau2, irel, ksrc, ksnk;
     real vin, ilag, imag, falling, isource, isink;
     real target, excess;
@@ -93,6 +94,15 @@ module amidra_va(vdd, vss, ibias, rng, inp, inn, out, en);
         scale  = on * max(V(ibias, vss), 0.0) / vbias_nom;
         iq_off = iq_off_lp + sel * (iq_off_fast - iq_off_lp);
 
+        // Chopper phases
+        // vos takes the sign of the closed phase. In the dead time between
+        // phases the output stage and rout carry no current, while the
+        // quiescent supply current runs on.
+        phase_a  = 1.0 / (1.0 + limexp(-(V(cha, vss) - 0.5 * V(vdd, vss)) / vrng_slope));
+        phase_b  = 1.0 / (1.0 + limexp(-(V(chb, vss) - 0.5 * V(vdd, vss)) / vrng_slope));
+        closed   = phase_a + phase_b - phase_a * phase_b;
+        polarity = phase_a - phase_b;
+
         iq     = scale * (iq_lp   + sel * (iq_fast   - iq_lp));
         gm     = scale * (gm_lp   + sel * (gm_fast   - gm_lp));
         beta   = scale * (beta_lp + sel * (beta_fast - beta_lp));
@@ -111,7 +121,7 @@ module amidra_va(vdd, vss, ibias, rng, inp, inn, out, en);
         // current collapses faster than it builds up, so while the drive
         // carries more current than its target the pole rises by that
         // current over irel.
-        vin     = V(inp, inn) - vos;
+        vin     = V(inp, inn) - polarity * vos;
         target  = law(vin, gm, beta, isrc, isnk);
         ilag    = law(V(drive), gm, beta, isrc, isnk);
         imag    = sqrt(ilag * ilag + 1e-14);
@@ -121,19 +131,21 @@ module amidra_va(vdd, vss, ibias, rng, inp, inn, out, en);
         I(drive) <+ tau2 * ddt(V(drive));
 
         // Split into source and sink halves
-        // Each half fades out within vrail of its rail and with EN low. The
-        // split and the test for a falling current are rounded over 0.1 uA,
-        // because with a 1 nA corner at zero current one fitted card held
-        // the time step near 6 ps while the buffer sat at rest.
-        isource = on * 0.5 * (imag + ilag) * tanh(max(V(vdd, out), 0.0) / vrail);
-        isink   = on * 0.5 * (imag - ilag) * tanh(max(V(out, vss), 0.0) / vrail);
+        // Each half fades out within vrail of its rail, with EN low and with
+        // both chopper phases open. The split and the test for a falling
+        // current are rounded over 0.1 uA, because with a 1 nA corner at zero
+        // current one fitted card held the time step near 6 ps while the
+        // buffer sat at rest.
+        isource = on * closed * 0.5 * (imag + ilag) * tanh(max(V(vdd, out), 0.0) / vrail);
+        isink   = on * closed * 0.5 * (imag - ilag) * tanh(max(V(out, vss), 0.0) / vrail);
 
         // Output node
-        // rout against mid-supply sets the DC gain gm * rout. With EN low
-        // OUT floats, and rleak only defines its operating point.
+        // rout against mid-supply sets the DC gain gm * rout. With EN low or
+        // in the dead time OUT floats, and rleak only defines its operating
+        // point.
         I(vdd, out) <+ isource;
         I(out, vss) <+ isink;
-        I(out, vss) <+ on * (V(out, vss) - 0.5 * V(vdd, vss)) / rout;
+        I(out, vss) <+ on * closed * (V(out, vss) - 0.5 * V(vdd, vss)) / rout;
         I(out, vss) <+ V(out, vss) / rleak;
         I(out, vss) <+ cout * ddt(V(out, vss));
 

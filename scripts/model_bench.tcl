@@ -43,6 +43,11 @@ set pm_tolerance  0.3
 set lsb_volt      [expr {0.3 / 1024}]
 set pi            3.141592653589793
 
+# offset of the chopped replay, 3 sigma of the buffer's, and how far the
+# pair halves may sit from it before the run is void
+set chop_vos        8e-3
+set split_tolerance 0.1
+
 # ----------------------------------------------------------------------------
 # Decks and runs
 # ----------------------------------------------------------------------------
@@ -93,7 +98,8 @@ proc expand {source cells} {
 
 proc write_deck {name source kind parameters {control {}} {drop_from {}}} {
     global netlist dir
-    set cells [expr {$kind eq "model" ? "$dir/model.spice" : $netlist}]
+    set cells [dict get [dict create model $dir/model.spice \
+        chopped $dir/model_chopped.spice transistors $netlist] $kind]
     set out {}
     set dropping 0
     set dropped [expr {$drop_from eq ""}]
@@ -112,7 +118,7 @@ proc write_deck {name source kind parameters {control {}} {drop_from {}}} {
         }
         if {$line eq ".control"} {
             lappend out $line
-            if {$kind eq "model"} {
+            if {$kind ne "transistors"} {
                 lappend out "pre_osdi $dir/amidra.osdi"
             }
         } elseif {$line eq ".endc"} {
@@ -218,22 +224,44 @@ set model_names {
     iq gm beta isrc isnk rout cout fp2 irel ksrc ksnk iq_off
 }
 
-proc write_model {} {
-    global dir model model_names
-    set text "* Verilog-A model card, fitted at corner $::env(SIGNOFF_CORNER)\n"
-    append text ".model amidra_model amidra_va\n"
+proc model_card {card vos} {
+    global model model_names
+    set text ".model $card amidra_va\n"
     foreach range {fast lp} {
         foreach name $model_names {
             append text [format "+ %-12s = %.6g\n" ${name}_$range [dict get $model $range $name]]
         }
     }
-    foreach name {vos ibias_nom vbias_nom} {
+    append text [format "+ %-12s = %.6g\n" vos $vos]
+    foreach name {ibias_nom vbias_nom} {
         append text [format "+ %-12s = %.6g\n" $name [dict get $model $name]]
     }
-    append text "\n.subckt amidra VDD VSS IBIAS RNG INP INN OUT EN\n"
-    append text "NDUT VDD VSS IBIAS RNG INP INN OUT EN amidra_model\n"
-    append text ".ends amidra\n"
+    return $text
+}
+
+proc model_wrapper {subckt card} {
+    set ports "VDD VSS IBIAS RNG INP INN OUT EN CHA CHB"
+    return "\n.subckt $subckt $ports\nNDUT $ports $card\n.ends $subckt\n"
+}
+
+proc write_model {} {
+    global dir model
+    set text "* Verilog-A model card, fitted at corner $::env(SIGNOFF_CORNER)\n"
+    append text [model_card amidra_model [dict get $model vos]]
+    append text [model_wrapper amidra amidra_model]
     write_text $dir/model.spice $text
+}
+
+# The chopped replay compares the fitted card carrying chop_vos, as amidra,
+# with the same card carrying no offset, as amidra_plain.
+proc write_chopped_model {} {
+    global dir chop_vos
+    set text "* Verilog-A model cards, fitted at corner $::env(SIGNOFF_CORNER), with and without offset\n"
+    append text [model_card amidra_model $chop_vos]
+    append text [model_wrapper amidra amidra_model]
+    append text "\n" [model_card amidra_plain_model 0]
+    append text [model_wrapper amidra_plain amidra_plain_model]
+    write_text $dir/model_chopped.spice $text
 }
 
 # ----------------------------------------------------------------------------
@@ -548,6 +576,24 @@ if {$replay_count > 0} {
 }
 
 # ----------------------------------------------------------------------------
+# Chopped replay
+# ----------------------------------------------------------------------------
+
+# The pair halves must show the offset, or a card that ignored the chopper
+# pins would pass.
+write_chopped_model
+if {[catch {exec tclsh scripts/replay_deck.tcl --chopped $dir/replay_chopped.spice} message]} {
+    fail "chopped replay deck: $message"
+}
+write_deck model_chop $dir/replay_chopped.spice chopped [dict create rng 1 cload $cload]
+set chop [run_deck model_chop {chop_pair_lsb chop_split_mv}]
+set split [expr {[dict get $chop chop_split_mv] * 1e-3}]
+if {abs($split + $chop_vos) > $split_tolerance * $chop_vos} {
+    fail [format "the chopped replay split its pairs by %.3g mV, not by -%.3g mV (worst pair %.3g LSB)" \
+        [expr {$split * 1e3}] [expr {$chop_vos * 1e3}] [dict get $chop chop_pair_lsb]]
+}
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
@@ -592,6 +638,8 @@ dict for {range level} $ranges {
 }
 figure vbias_v [dict get $model vbias_nom]
 figure replay_lsb [dict get $replay replay_lsb]
+figure chop_pair_lsb [dict get $chop chop_pair_lsb]
+figure chop_split_mv [dict get $chop chop_split_mv]
 if {$replay_count > 0} {
     figure replay_count                 $replay_count
     figure replay_transistor_lsb        [dict get $short(transistors) replay_lsb]

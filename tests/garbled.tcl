@@ -19,6 +19,10 @@ set cases {
     overshoot_known    1       overshoot_pct
     overshoot_known    2       overshoot_pct
     replay_known       1       replay_lsb
+    chop_known         1       {chop_pair_lsb chop_split_mv}
+    chop_known         2       {chop_pair_lsb chop_split_mv}
+    chop_known         3       {chop_pair_lsb chop_split_mv}
+    chop_known         4       {chop_pair_lsb chop_split_mv}
     window_known       1       min_v
     noise_known        1       {noise_uv res_share_pct}
     noise_known        2       res_share_pct
