@@ -117,6 +117,13 @@ proc write_deck {name source kind parameters {control {}} {drop_from {}}} {
             continue
         }
         if {$line eq ".control"} {
+            # The default sparse solver returned a near-singular AC solution
+            # for the model's low-power loop (the 1 GH choke against 29 MOhm
+            # at OUT, crossover at 40 kHz and then noise), so the model's loop
+            # runs use KLU, which gave 1.35 MHz and 72.9 deg on the same card.
+            if {$kind ne "transistors" && $source eq "bench/loop.spice"} {
+                lappend out ".options klu"
+            }
             lappend out $line
             if {$kind ne "transistors"} {
                 lappend out "pre_osdi $dir/amidra.osdi"

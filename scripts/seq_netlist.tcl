@@ -266,6 +266,12 @@ if {[file exists $spef]} {
 # The netlist
 # ----------------------------------------------------------------------------
 
+# The copies must not keep the kit's names, because the sign-off replaces a
+# deck's copies of the kit's cells with the kit's own netlists.
+proc copy_name {master} {
+    return seq_[string map {sky130_fd_sc_hd__ hd_} $master]
+}
+
 set rule "* [string repeat = 76]"
 set open_text [expr {[llength $open_nodes] ? [join $open_nodes {, }] : "none"}]
 set lines [list $rule "* amidra_seq.spice -- the routed chopper sequencer in the kit's cells" $rule ""]
@@ -276,7 +282,9 @@ lappend lines \
     "* ([llength $left_out] of them were in the netlist). Open output pins, each on a node" \
     "* of its own: $open_text." \
     "* Each cell is a copy of its kit subcircuit with ad = as = w * $diffusion_um and" \
-    "* pd = ps = 2 (w + $diffusion_um) on every transistor, in the kit's micron units." \
+    "* pd = ps = 2 (w + $diffusion_um) on every transistor, in the kit's micron units," \
+    "* renamed (seq_hd_*) because the sign-off swaps a deck's copies of the kit's" \
+    "* cells for the kit's own, which carry no junction areas." \
     "* Net capacitance to VSSD: $method." \
     "" \
     ".subckt amidra_seq VDDD VSSD [join $ports { }]"
@@ -290,7 +298,7 @@ foreach instance [lsort -index 0 $instances] {
             lappend nodes [spice_name [dict get $pins $port]]
         }
     }
-    lappend lines "X[spice_name $name] [join $nodes { }] $master"
+    lappend lines "X[spice_name $name] [join $nodes { }] [copy_name $master]"
 }
 lappend lines ""
 set index 0
@@ -300,11 +308,11 @@ foreach net [lsort [dict keys $nets]] {
 lappend lines ".ends amidra_seq" ""
 
 foreach master [lsort -unique [lmap instance $instances {lindex $instance 1}]] {
-    lappend lines ".subckt $master [dict get $kit_ports $master]"
+    lappend lines ".subckt [copy_name $master] [dict get $kit_ports $master]"
     foreach line [dict get $kit_lines $master] {
         lappend lines [with_junctions $line]
     }
-    lappend lines ".ends $master" ""
+    lappend lines ".ends [copy_name $master]" ""
 }
 
 file mkdir $out_dir
