@@ -37,7 +37,7 @@ sim: layout
 ron:
 	tclsh scripts/ron_sweep.tcl
 
-crossings: layout
+crossings: layout flow
 	tclsh scripts/crossings.tcl
 
 # The mismatch samples that CI leaves out: low-power settling and supply

@@ -6,7 +6,7 @@ cd [file dirname [file dirname [file normalize [info script]]]]
 
 set config  scripts/crossings.toml
 set corners {ss_cold_1v98 ff_hot_1v60 ss_cold_passive_low ff_hot_passive_high}
-set benches {bias rload fvf headroom loop step function off}
+set benches {bias rload fvf headroom loop step function off ron_chop function_chop}
 set stretch {ce_fast settle_fast_1v45}
 
 # ----------------------------------------------------------------------------

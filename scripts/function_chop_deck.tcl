@@ -179,6 +179,31 @@ let kick_probe = v(xdut.vbpc)
 .include measure/swap.inc
 echo phase_errors = \$&phase_errors
 echo kick_mv = \$&kick_mv
+
+* Charge that a swap draws from the input source, over the swaps inside a
+* pair (same level before and after), and the sequencer's supply: its charge
+* over one CLK burst and its current with CLK stopped
+let swap_fc = 0
+foreach pair 0 2 4
+  let t_from = swap\[\$pair\] - 10n
+  let t_to = close\[\$pair + 1\] - 1n
+  unlet m_q_in
+  meas tran m_q_in integ i(vin) from=\$&t_from to=\$&t_to
+  if abs(m_q_in)*1e15 > swap_fc
+    let swap_fc = abs(m_q_in)*1e15
+  end
+end
+let t_from = swap\[2\] - [format %.4fe-6 [expr {($edges_before + 1) * $period}]]
+let t_to = swap\[2\] + [format %.4fe-6 [expr {($edges_after + 1) * $period}]]
+meas tran m_q_burst integ i(vddd) from=\$&t_from to=\$&t_to
+let seq_burst_pc = -m_q_burst*1e12
+let t_from = close\[3\] + 1u
+let t_to = close\[3\] + 2u
+meas tran m_i_seq avg i(vddd) from=\$&t_from to=\$&t_to
+let seq_idle_na = -m_i_seq*1e9
+echo swap_fc = \$&swap_fc
+echo seq_burst_pc = \$&seq_burst_pc
+echo seq_idle_na = \$&seq_idle_na
 .endc
 .end"
 
