@@ -1249,8 +1249,8 @@ proc draw_chop {} {
     set pfet sky130_fd_pr__pfet_01v8
     device chop_sn ${nfet}_lvt {w 1.5 l 0.15 nf 8 guard 0}      nfetlvt
     device chop_sp ${pfet}_lvt {w 2 l 0.35 nf 6 botc 0 guard 0} pfetlvt
-    device chop_in $nfet       {w 1 l 0.15 topc 0 guard 0}      nfet
-    device chop_ip $pfet       {w 2 l 0.15 botc 0 guard 0}      pfet
+    device chop_in $nfet       {w 1 l 0.5 topc 0 guard 0}       nfet
+    device chop_ip $pfet       {w 2 l 0.5 botc 0 guard 0}       pfet
     load core_chop
 
     # ------------------------------------------------------------------------
@@ -1286,12 +1286,11 @@ proc draw_chop {} {
     set outer_p   9.9
     set inner_p   14.7
     set inner_n   19.55
-    set invert_n  23.3
-    set invert_p  24.88
+    set invert_n  23.0
+    set invert_p  24.7
 
-    # inverter gate drops
-    set low_drop  22.6
-    set high_drop 25.55
+    # inverter PMOS gate drop
+    set gate_drop 25.55
 
     # gate length, fingers and core bottom of the switches
     array set shape [list \
@@ -1316,7 +1315,7 @@ proc draw_chop {} {
     set spread [expr {3 * [pitch 0.35] + 0.445}]
     set wells [list \
         [expr {$outer_p - $spread}]            [expr {$inner_p + $spread}] \
-        [expr {$centre - 1.9}]                 [expr {$centre + 1.9}] \
+        [expr {$centre - 2.05}]                [expr {$centre + 2.05}] \
         [chop_x b [expr {$inner_p + $spread}]] [chop_x b [expr {$outer_p - $spread}]]]
     foreach {x1 x2} $wells {
         rect nwell $x1 $well_low $x2 $well_high
@@ -1373,9 +1372,9 @@ proc draw_chop {} {
 
     # The CHA inverter on side a and the CHB inverter as its mirror image.
     # The NMOS has its gate contact below and the PMOS above, so that each
-    # source strip runs straight to its rail. A single 0.15 um finger has
-    # its strips 0.22 um either side, closer than the pitch of the switches.
-    set offset 0.22
+    # source strip runs straight to its rail. A single 0.5 um finger has
+    # its strips 0.395 um either side.
+    set offset 0.395
     foreach {side n_instance p_instance gate output} {
         a xian xiap CHA CHA_B
         b xibn xibp CHB CHB_B
@@ -1393,12 +1392,13 @@ proc draw_chop {} {
         chop_vwire $side m1 [expr {$invert_n + $offset}] $join $track($output) 0.23
         chop_land $side [expr {$invert_n + $offset}] $output
 
-        # gates, each contact out beside its device and down to the track
-        foreach {y x drop} [list $low_gate $invert_n $low_drop $high_gate $invert_p $high_drop] {
-            chop_hwire $side m1 $y $x $drop
-            chop_vwire $side m1 $drop $track($gate) $y
-            chop_land $side $drop $gate
-        }
+        # Gates. The NMOS contact drops straight to the track, because a via
+        # beside the device would sit under its source strip.
+        chop_vwire $side m1 $invert_n $track($gate) $low_gate
+        chop_land  $side $invert_n $gate
+        chop_hwire $side m1 $high_gate $invert_p $gate_drop
+        chop_vwire $side m1 $gate_drop $track($gate) $high_gate
+        chop_land  $side $gate_drop $gate
     }
 
     # ------------------------------------------------------------------------
