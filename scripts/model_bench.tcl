@@ -117,11 +117,13 @@ proc write_deck {name source kind parameters {control {}} {drop_from {}}} {
             continue
         }
         if {$line eq ".control"} {
-            # The default sparse solver returned a near-singular AC solution
-            # for the model's low-power loop (the 1 GH choke against 29 MOhm
-            # at OUT, crossover at 40 kHz and then noise), so the model's loop
-            # runs use KLU, which gave 1.35 MHz and 72.9 deg on the same card.
-            if {$kind ne "transistors" && $source eq "bench/loop.spice"} {
+            # The model's runs use KLU. The default sparse solver returned a
+            # near-singular AC solution for the low-power loop at tt (the
+            # 1 GH choke against 29 MOhm at OUT: crossover at 40 kHz, then
+            # noise; KLU gave 1.35 MHz and 72.9 deg on the same card), and it
+            # held the low-power off run at ss_cold in steps of picoseconds
+            # for minutes (0.6 s with KLU).
+            if {$kind ne "transistors"} {
                 lappend out ".options klu"
             }
             lappend out $line
