@@ -41,13 +41,15 @@ crossings: layout flow
 	tclsh scripts/crossings.tcl
 
 # The mismatch samples that CI leaves out: low-power settling and supply
-# current at tt (rows of scripts/mismatch.toml), and the offset sigma at the
-# extreme corners. Each run is
+# current at tt (rows of scripts/mismatch.toml), and the plain and chopped
+# offset sigma at the extreme corners. Each run is
 # BENCH:CORNER:RNG:ROW, and only that row's verdict is kept, because signoff
 # sim judges every row of the bench at the range asked.
 MISMATCH_RUNS = step:tt:0:settle_lp_mismatch idle:tt:0:iq_lp_mismatch \
                 offset:ss_cold:1:offset_fast offset:ss_cold:0:offset_lp \
-                offset:ff_hot:1:offset_fast offset:ff_hot:0:offset_lp
+                offset:ff_hot:1:offset_fast offset:ff_hot:0:offset_lp \
+                chop_offset:ss_cold:1:chop_offset_fast chop_offset:ss_cold:0:chop_offset_lp \
+                chop_offset:ff_hot:1:chop_offset_fast chop_offset:ff_hot:0:chop_offset_lp
 
 mismatch: layout
 	rm -rf build/mismatch

@@ -27,6 +27,8 @@ Features:
   range (tt)
 * 1.6 to 1.98 V supply, -40 to 85 C, 0.75 to 1.05 V signal range
 * 1 uA reference current, every bias derived from it
+* chopped offset mode with its sequencer: the pair mean of two conversions
+  has an offset sigma of {{DSCHOP}} uV against {{DSPLAIN}} mV unchopped (tt)
 * power-down pin EN: 0.6 nA with EN low (tt), awake within 1.8 us (fast
   range) and 7.8 us (low-power range) at every corner
 * 80.7 x 162.2 um (13090 um2) drawn in Magic from the PDK's generators, with
@@ -37,7 +39,7 @@ Features:
 2. Pins
 =======
 
-The cell has eight pins.
+The cell has ten pins.
 
 +-------+-----------+------------------------------+-----------------------------------+
 | Pin   | Direction | Level                        | Function                          |
@@ -58,6 +60,15 @@ The cell has eight pins.
 +-------+-----------+------------------------------+-----------------------------------+
 | EN    | input     | VSS or VDD                   | high: on, low: power-down         |
 +-------+-----------+------------------------------+-----------------------------------+
+| CHA   | input     | VSS or VDD                   | high: chopper phase A closed      |
+|       |           |                              | (the plain buffer)                |
++-------+-----------+------------------------------+-----------------------------------+
+| CHB   | input     | VSS or VDD                   | high: chopper phase B closed,     |
+|       |           |                              | never together with CHA           |
++-------+-----------+------------------------------+-----------------------------------+
+
+Without the chopped mode CHA is tied to VDD and CHB to VSS. In the chopped
+mode both come from the sequencer amidra_seq (section 7.5).
 
 3. Block diagram
 ================
@@ -70,15 +81,16 @@ on OUT, and the power-down clamps of its own nodes.
 ::
 
                  +--------------+  VBP VBN VBPC VBNC   +------------------------------------+
- IBIAS (1 uA) -->| amidra_bias  |--------------------->| amidra_core                        |
+ IBIAS (1 uA) -->| amidra_bias  |--------------------->|  amidra_core                       |
  RNG ----------->| range decode |  FAST FAST_B ------->|                                    |
  EN ------------>| clamps       |  PD PD_B ----------->|  clamps on G_A, G_B, C, M5 drains  |
-                 +--------------+                      |  INP -> FVF a --X_a--> source of M2 |
-                                                       |  INN -> FVF b --X_b--> source of M1 |
- INP ------------------------------------------------->|  M1 (INP), M2 (INN) -> A, B        |
- INN ------------------------------------------------->|  LCMFB load M6a/b, R_a, R_b -> C   |
-                                                       |  A -> M7/M7c ----------+--> OUT     |
-                                                       |  B -> M8/M8c -> M9/M10 mirror -+    |
+                 +--------------+                      |  S_in: INP, INN -> IN_A, IN_B      |
+ INP, INN -------------------------------------------->|  IN_A -> FVF a -X_a-> source of M2 |
+ CHA, CHB -------------------------------------------->|  IN_B -> FVF b -X_b-> source of M1 |
+                                                       |  M1 (IN_A), M2 (IN_B) -> A, B      |
+                                                       |  LCMFB load M6a/b, R_a, R_b -> C   |
+                                                       |  A -> M7, B -> M8, S_p cascodes    |
+                                                       |  S_n, M9/M10 mirror -------> OUT   |
                                                        |  C_out on OUT                      |
                                                        +------------------------------------+
 
@@ -309,6 +321,59 @@ or 15 us (low-power) before an acquisition.
 EN high with IBIAS open is not a supported state. The buffer then drew 1.44
 to 1.67 uA at tt and ff_hot and under 0.02 uA at ss_cold and ss_hot, with
 OUT at neither INP nor a defined level.
+
+7.5 Chopped offset mode
+-----------------------
+
+In the chopped mode the buffer swaps the polarity of its offset between two
+acquisitions of the same level and reports the phase of each, so that the
+SAR's back end can average each pair of conversions of a DC channel. Three
+chopper sets swap the two halves of the signal path: transmission gates at
+the inputs (S_in), four switched cascodes in place of M7c and M8c (S_p) and
+four series switches at the NMOS mirror (S_n). Phase A is the plain buffer.
+The mean of a pair had an offset sigma of {{DSCHOP}} uV (fast) and
+{{DSCHOPLP}} uV (low-power) over 30 fixed-seed samples at tt, against
+{{DSPLAIN}} and {{DSPLAINLP}} mV in phase A alone (extracted, section 5.1).
+
+The sequencer amidra_seq, synthesisable SystemVerilog hardened by the stock
+OpenROAD flow on sky130_fd_sc_hd, drives CHA and CHB from the SAR's clock.
+Its pins are listed below.
+
++--------+-----------+-----------------------------------------------------------+
+| Pin    | Direction | Function                                                  |
++========+===========+===========================================================+
+| CLK    | input     | the SAR's clock, at most 50 MHz                           |
++--------+-----------+-----------------------------------------------------------+
+| RST_N  | input     | reset, asserted low at any time, released synchronously   |
++--------+-----------+-----------------------------------------------------------+
+| CHOP   | input     | high: chopped mode, low: phase A held                     |
++--------+-----------+-----------------------------------------------------------+
+| SAMPLE | input     | the SAR's acquisition, high while its switch is closed    |
++--------+-----------+-----------------------------------------------------------+
+| CHA    | output    | to the CHA pin of the buffer                              |
++--------+-----------+-----------------------------------------------------------+
+| CHB    | output    | to the CHB pin of the buffer                              |
++--------+-----------+-----------------------------------------------------------+
+| PHASE  | output    | phase of the acquisition in progress (0 A, 1 B)           |
++--------+-----------+-----------------------------------------------------------+
+
+Reset opens both phases at once, and phase A closes on the first CLK edge
+after release. At the first CLK edge with SAMPLE low after an acquisition
+the closed phase opens, and one cycle later (DEAD, a parameter) the other
+phase closes, or phase A when CHOP is low. PHASE changes with the closing
+phase, so it is stable while SAMPLE is high. A change of CHOP takes effect at
+the next fall of SAMPLE. The SAR must leave at least three cycles between
+acquisitions, keep CLK running from one cycle before SAMPLE falls until two
+cycles after, start a channel with a phase-A acquisition after a reset or a
+change of CHOP, convert each level twice and average the pair.
+
+Each swap draws {{SWAPFC}} fC from the source at INP (tt), or {{SWAPNA}} nA at
+1 MS/s, and leaves VBPC within {{KICKMAX}} mV of its level when the next
+acquisition starts 0.7 us later. The sequencer holds 26 cells on a die of
+40.02 x 40.8 um, meets its 20 ns clock with {{SETUP}} ns of setup slack at ss,
+-40 C, 1.60 V and {{HOLD}} ns of hold slack at ff, -40 C, 1.95 V with a 5 %
+derate, and draws {{BURSTPC}} pC over one nine-cycle burst and {{IDLENA}} nA
+with CLK stopped (tt, from its own supply).
 
 8. Behavioural model
 ====================

@@ -335,7 +335,7 @@ repairs and the layout, without simulation.
        corner mismatch runs are in ``make mismatch``.
      - The time of the clean-clone CI run in the README.
 
-5. Review of the drawn buffer and of the power-down plan
+6. Review of the drawn buffer and of the power-down plan
 ========================================================
 
 The drawn and extracted buffer was read as a design review, with a probe run
@@ -410,3 +410,72 @@ no row.
      - minor
      - The wake is timed against OUT's own final value.
      - wake_fast and wake_lp (bench/off.spice).
+
+7. Review of the chopped mode plan
+==================================
+
+The plan for the chopped offset mode (three chopper sets, the sequencer and
+the whole circuit with its standard cells) was read by a reviewer who had no
+part in it, by hand from the built netlists and the extracted figures.
+Nothing was simulated in that reading. The fixes below are built in the
+chopped mode, and no limit was eased. CM1 and CM2 are the minor findings of
+that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss, -40 C, 1.6 V and 0.95 to 1.05 V an input chopper of
+       nfet_01v8_lvt and pfet_01v8 has both halves below threshold, 30 kOhm
+       to 1 MOhm at 20 um, which puts a pole of 0.8 to 25 MHz on IN_B and
+       breaks the loop rows in the plain mode too.
+     - serious
+     - S_in is four transmission gates of nfet_01v8_lvt and pfet_01v8_lvt,
+       12 um each, sized from an on-resistance sweep (bench/ron_chop.spice):
+       1969 Ohm worst, at 0.85 V at ss_cold.
+     - ron_chop (at most 2.5 kOhm, every corner), pm_fast, pm_open and
+       settle_fast at every corner on the extraction, and the crossings.
+   * - C2
+     - A series PMOS switch at the drains of M7 and M8 cannot meet 25 Ohm
+       and its capacitance budget together (0.3 V of overdrive at ss_cold),
+       and 300 Ohm would cut boost_fast by 15 to 30 %.
+     - serious
+     - M7c and M8c became four switched cascodes 68/0.3 (S_p), gate at VBPC
+       through an NMOS pass device when closed and at VDD when open, so
+       nothing sits in series with the boosted current. S_n is four series
+       nfet_01v8 30/0.15. The swap's kick on VBPC was {{KICKMAX}} mV at
+       most when the next acquisition started (ss_hot), inside 5 mV.
+     - boost_fast, headroom_fast, pm_lp, pm_chop, settle_chop,
+       function_chop and chop_kick (at most 5 mV) at every corner.
+   * - C3
+     - A free-running 50 MHz clock over the whole function deck, with a few
+       hundred standard-cell transistors, would cost some 20 minutes a
+       corner.
+     - minor
+     - The chopped deck clocks the sequencer in bursts of nine cycles
+       around the reset release and each fall of SAMPLE, holds power-up and
+       three pairs, and was timed at ss_cold ({{FCTIME}} on the extraction in
+       the clean-clone CI run).
+     - The CI time of the clean-clone run in the README ({{CITIME}}).
+   * - CM1
+     - Reset, and the first close after its release, may change the phase
+       while SAMPLE is high.
+     - minor
+     - The testbench's reference and its swap check exempt them.
+     - seq_failures, and the planted fault seq_swap_on_rise, which swaps on
+       the rising edge of SAMPLE and must fail it.
+   * - CM2
+     - The kit's standard-cell netlists carry no junction areas.
+     - minor
+     - scripts/seq_netlist.tcl types the routed netlist out with renamed
+       copies of the cells that carry ad, as, pd and ps, and the flow's
+       extracted capacitance on each net. The copies are renamed because
+       the sign-off replaces a deck's copies of the kit's cells with the
+       kit's own.
+     - function_chop, function_chop_phase and chop_kick at every corner.

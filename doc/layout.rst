@@ -48,13 +48,19 @@ The whole buffer takes 13090 um2 against a bound of 14,000 um2.
 2. Floor plan and matching
 --------------------------
 
-amidra_core stacks three sections, each drawn as a subcell with its VSS rail
-at the bottom and VDD rail at the top: the input section at the bottom, the
-load above it and the output stage on top. The rails of every section run
-the full width of the core and reach a VSS strap on the left and a VDD strap
-on the right, both in met3. A and B leave the input section on met2, jog
-outwards symmetrically and rise straight through the load to the output
-stage.
+amidra_core stacks four sections, each drawn as a subcell: the input
+chopper row at the bottom, the input section above it, the load and the
+output stage on top. The input, load and output sections have their VSS rail
+at the bottom and their VDD rail at the top. The chopper row has its VDD rail
+at the bottom and shares its VSS rail with the input section. The rails of
+every section run the full width of the core and reach a VSS strap on the
+left and a VDD strap on the right, both in met3. A and B leave the input
+section on met2, jog outwards symmetrically and rise straight through the
+load to the output stage. IN_A and IN_B leave the chopper row at its two ends
+and rise on met3 in the gaps beside the input section to its gate tracks,
+as mirror images of each other. CHA and CHB enter the core at the chopper
+row and rise on met3 beside the VSS strap to the output section, bridging
+on met4 over the bottom-plate tab of the second C_out plate.
 
 The matched groups are drawn as follows.
 
@@ -76,10 +82,24 @@ The matched groups are drawn as follows.
        each end and the range switches at the two ends of the row
    * - M6a, M6b
      - one interdigitated ten-finger device (A B B A) with dummies
-   * - M7, M8 and M7c, M8c
-     - side by side, the cascodes as mirror images, dummies at the ends
+   * - M7, M8
+     - side by side in one eleven-finger device, dummies between and at the
+       ends
+   * - S_p (M7cA, M7cB, M8cA, M8cB)
+     - two rows of 18 fingers of 8.5/0.3 on either side of M7 and M8, mirror
+       images of each other, finger pairs ordered OUT D D OUT OUT D D OUT so
+       that each row's two cascodes share a centroid, a dummy at each end;
+       the GPA and GPB drivers at the two outer ends
    * - M9, M10 and M9c, M10c
      - interdigitated (N10 N9 N9 N10), M9c between the halves of M10c
+   * - S_n
+     - one self-symmetric row of twelve 10/0.15 fingers between M9/M10 and
+       the cascodes, strips S10 N10 S9 N9, CHA gates below and CHB above
+   * - S_in
+     - one row of eight transmission-gate halves, the two gates that drive
+       IN_A on the left and their mirror image, which drives IN_B, on the
+       right, INP and INN running the full width on met2, the CHA_B and CHB_B
+       inverters (L = 0.5) on the centre line
    * - bias mirror units
      - 80 units of W = 2, L = 2 in four rows, reference units spread through
        the array, dummies at the row ends

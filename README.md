@@ -14,7 +14,11 @@ its quiescent point, so the output current grows roughly with the square of
 the step while the quiescent current stays at a few Ib. The RNG pin selects a
 low-power range (Ib = 1.5 uA) for the time between conversions and a fast
 range (Ib = 12 uA) for acquisition. EN powers the buffer down: with EN low
-every branch is off and the supply current falls to leakage. The datasheet is
+every branch is off and the supply current falls to leakage. CHA and CHB
+select the phase of three chopper sets, and in the chopped mode a sequencer
+(amidra_seq, in standard cells) swaps the phase between the two acquisitions
+of each pair, so that the mean of a pair of conversions has almost no offset
+(section 8). Tied to VDD and VSS they give the plain buffer. The datasheet is
 doc/datasheet.rst, and a continuous-time Verilog-A model (model/amidra.va)
 stands in for the transistors in system simulations.
 
@@ -22,15 +26,16 @@ stands in for the transistors in system simulations.
 
 ```
                  +--------------+  VBP VBN VBPC VBNC   +------------------------------------+
- IBIAS (1 uA) -->| amidra_bias  |--------------------->| amidra_core                        |
+ IBIAS (1 uA) -->| amidra_bias  |--------------------->|  amidra_core                       |
  RNG ----------->| range decode |  FAST FAST_B ------->|                                    |
  EN ------------>| clamps       |  PD PD_B ----------->|  clamps on G_A, G_B, C, M5 drains  |
-                 +--------------+                      |  INP -> FVF a --X_a--> source of M2 |
-                                                       |  INN -> FVF b --X_b--> source of M1 |
- INP ------------------------------------------------->|  M1 (INP), M2 (INN) -> A, B        |
- INN ------------------------------------------------->|  LCMFB load M6a/b, R_a, R_b -> C   |
-                                                       |  A -> M7/M7c ----------+--> OUT     |
-                                                       |  B -> M8/M8c -> M9/M10 mirror -+    |
+                 +--------------+                      |  S_in: INP, INN -> IN_A, IN_B      |
+ INP, INN -------------------------------------------->|  IN_A -> FVF a -X_a-> source of M2 |
+ CHA, CHB -------------------------------------------->|  IN_B -> FVF b -X_b-> source of M1 |
+                                                       |  M1 (IN_A), M2 (IN_B) -> A, B      |
+                                                       |  LCMFB load M6a/b, R_a, R_b -> C   |
+                                                       |  A -> M7, B -> M8, S_p cascodes    |
+                                                       |  S_n, M9/M10 mirror -------> OUT   |
                                                        |  C_out on OUT                      |
                                                        +------------------------------------+
 ```
@@ -51,6 +56,8 @@ The top cell has the following ports.
 | INN   | input     | tied to OUT                 | feedback input                  |
 | OUT   | output    | 0.75 to 1.05 V              | drives the sampling switch      |
 | EN    | input     | VSS or VDD                  | 1 on, 0 power-down              |
+| CHA   | input     | VSS or VDD                  | 1 chopper phase A closed        |
+| CHB   | input     | VSS or VDD                  | 1 chopper phase B closed        |
 
 With EN low the IBIAS node and the NMOS bias lines are held at VSS, the PMOS
 bias lines and node C at VDD and the gates of both M4 at VSS, and a series
@@ -409,27 +416,124 @@ line, garble an id or add a table row that matches no device. The headroom,
 load resistance and ripple figures are plain node differences and ngspice
 measures and have no test of their own.
 
-## 8. Chopper sequencer
+## 8. Chopped offset mode
 
-amidra_seq (rtl/amidra_seq.sv) drives the chopper phases of the chopped
-offset mode from the SAR's clock, as the architecture's section 7.2
-describes: reset opens both phases, phase A closes on the first CLK edge
-after release, and at each falling edge of SAMPLE the closed phase opens,
-both stay open for DEAD cycles (a parameter, default 1) and the other phase
-closes, with CHOP = 0 returning to phase A. CHA, CHB and PHASE are the Q
-outputs of dfrtp flip-flops with no cell between them and their pins. Its
-rows are own rows of signoff/amidra.toml, each judged once (at tt), since
-neither the RTL simulation nor the flow's reports depend on an analog
-corner.
+In the chopped mode the buffer swaps the polarity of its offset from one
+acquisition to the next and reports the phase of each one, so that the SAR's
+back end can average each pair of conversions of a DC channel. The
+averaging belongs to the SAR. The plain buffer is phase A, which is what
+every testbench that does not test the mode holds (CHA at VDD, CHB at VSS).
+
+### 8.1 Choppers
+
+Three sets of switches swap the two halves of the signal path. In phase B
+INP drives M2 through FVF b, so node B carries the signal, M8 sources OUT
+and M10 becomes the diode of the NMOS mirror. Every mismatch between the two
+halves (the quad, the FVFs and their sources, M6a and M6b, R_a and R_b, M7 and
+M8, M9 and M10) then changes sign with the phase.
+
+| Set  | Phase A                    | Phase B                    | Devices                                                      |
+|------|----------------------------|----------------------------|--------------------------------------------------------------|
+| S_in | IN_A = INP, IN_B = INN     | IN_A = INN, IN_B = INP     | four transmission gates, nfet_01v8_lvt and pfet_01v8_lvt 12 um each |
+| S_p  | P7 to OUT, P8 to D         | P8 to OUT, P7 to D         | four pfet_01v8 cascodes 68/0.3 in place of M7c and M8c, gate at VBPC when closed and VDD when open |
+| S_n  | N9 to M9c, N10 to M10c     | N10 to M9c, N9 to M10c     | four series nfet_01v8 30/0.15                                |
+
+S_p puts nothing in series with the boosted output current, because each of
+the four cascodes is a full-size cascode whose gate an NMOS pass device
+takes to VBPC when it closes and a PMOS takes to VDD when it opens. Two
+inverters at L = 0.5 make CHA_B and CHB_B for the input gates. S_in is drawn
+in a row of its own under the input section, with IN_A and IN_B routed as
+mirror images, S_p as two mirrored rows in place of M7c and M8c and S_n as one
+self-symmetric row between M9/M10 and their cascodes.
+
+### 8.2 Results of the mode
+
+The table gives the chopped mode's own rows on the extracted layout, from the
+same run of `make test` as section 2 ({{CIDATE}}). chop_offset_fast and
+chop_offset_lp are the sigma over 30 fixed-seed mismatch samples at tt of the
+mean of OUT - INP in phase A and phase B at 0.9 V, each phase held by the
+testbench's sources (bench/chop_offset.spice). chop_plain_offset_fast and
+chop_plain_offset_lp are the phase-A offset of the same samples.
+
+{{CHOPTABLE}}
+
+The residual offset of a pair is about {{RESID}} times smaller than the
+plain offset. What is left comes from the cascodes, whose mismatch reaches
+OUT only through the output conductance of M7 and M8, from the switches' own
+mismatch and from the systematic offset, which has the same sign in both
+phases (about -50 uV at tt). The offset testbench's run over the four
+corners on the extraction (`signoff sim signoff/amidra.toml chop_offset
+--corner tt,ss_cold,ss_hot,ff_hot`, {{TRIALDATE}}) gave a pair sigma of at
+most 12.5 uV in the fast range and 11.7 uV in the low-power range, against
+a plain sigma of 2.31 to 2.53 mV and 2.10 to 2.25 mV.
+
+function_chop runs the whole circuit: the extraction of amidra and the
+sequencer's standard cells from the routed netlist, each from its own supply
+at the corner's vdd (bench/function_chop.spice, generated by
+scripts/function_chop_deck.tcl). It powers up with EN low, raises EN at
+2 us and releases the sequencer's reset at 5 us, then acquires pairs at
+0.75, 0.90 and 1.05 V with the SAR's capacitor preset to the opposite end
+before each acquisition. Each acquisition lasts 3 us and is followed by
+0.7 us of conversion, in which the swap and the preset fall. The row compares
+the sample after 300 ns with the sample after 3 us of the same acquisition,
+which is in the same phase. CLK runs through 100 Ohm with 1 ns edges, in
+bursts of nine cycles around the reset release and each fall of SAMPLE, and
+is stopped otherwise. function_chop_phase counts the acquisitions whose
+PHASE breaks the order A, B, A, ..., and chop_kick is the change of VBPC from
+10 ns before a swap to 1 ns before the next acquisition starts. The deck took
+{{FCTIME}} at ss_cold on the extraction, in the run above.
+
+The same deck prints the charge that a swap draws from the input source and
+the sequencer's own supply. At tt each swap drew {{SWAPFC}} fC from INP, which
+is {{SWAPNA}} nA at 1 MS/s. The sequencer drew {{BURSTPC}} pC from its supply
+over one burst of nine cycles and {{IDLENA}} nA with CLK stopped.
+
+### 8.3 Using the mode
+
+The SAR drives CLK, RST_N, CHOP and SAMPLE of amidra_seq and connects its
+CHA and CHB outputs to the pins of amidra. It raises CHOP for a DC channel,
+starts each channel after a reset or a change of CHOP with a phase-A
+acquisition, and converts every level twice in a row. It reads PHASE while
+SAMPLE is high and averages the two conversions of each pair. A change of
+CHOP takes effect at the next falling edge of SAMPLE. At least DEAD + 2
+cycles (3 cycles, 60 ns, at 50 MHz) must separate two acquisitions, and the
+CLK edges must run from one cycle before SAMPLE falls until the swap has
+ended, two cycles after it. The fast range must be selected during the
+acquisitions as in the plain mode.
+
+### 8.4 Sequencer
+
+amidra_seq (rtl/amidra_seq.sv) is synthesisable SystemVerilog with one
+clock and five flip-flops. Its ports are listed below.
+
+| Port   | Direction | Function                                                                   |
+|--------|-----------|----------------------------------------------------------------------------|
+| CLK    | input     | the SAR's clock, at most 50 MHz                                            |
+| RST_N  | input     | reset, asserted low at any time, released synchronously                    |
+| CHOP   | input     | 1 chopped mode, 0 plain mode (phase A held), synchronous to CLK            |
+| SAMPLE | input     | the SAR's acquisition, high while its sampling switch is closed            |
+| CHA    | output    | phase A closed                                                             |
+| CHB    | output    | phase B closed                                                             |
+| PHASE  | output    | phase of the acquisition in progress (0 A, 1 B)                            |
+
+Reset opens both phases at once, and phase A closes on the first CLK edge
+after release. At the first CLK edge with SAMPLE low after an acquisition
+the closed phase opens, both stay open for DEAD cycles (a parameter,
+default 1) and the other phase closes, or phase A when CHOP is low. PHASE
+follows the phase that closes, so it is stable while SAMPLE is high. CHA,
+CHB and PHASE are the Q outputs of dfrtp flip-flops with no cell after them,
+so no glitch can close both phases. Its rows are own rows of
+signoff/amidra.toml, each judged once (at tt), since neither the RTL
+simulation nor the flow's reports depend on an analog corner.
 
 | Row           | Bench | Limit       | Figure   | What it holds                                              |
 |---------------|-------|-------------|---------:|------------------------------------------------------------|
-| seq_failures  | seq   | at most 0   |        0 | failures of the Icarus testbench, 2 x 100,000 cycles        |
-| flow_setup    | flow  | at least 0  | 8.072 ns | worst setup slack at 50 MHz, ss, -40 C, 1.60 V, 5 % derate  |
-| flow_hold     | flow  | at least 0  | 0.239 ns | worst hold slack, ff, -40 C, 1.95 V, 5 % derate             |
-| flow_drc      | flow  | at most 0   |        0 | violations left by the detailed router                      |
-| flow_unrouted | flow  | at most 0   |        0 | signal nets with no routed wire                             |
-| flow_antenna  | flow  | at most 0   |        0 | nets that break the antenna rule after routing              |
+| seq_failures  | seq   | at most 0   | {{SEQ}}  | failures of the Icarus testbench, 2 x 100,000 cycles        |
+| flow_setup    | flow  | at least 0  | {{SETUP}} | worst setup slack at 50 MHz, ss, -40 C, 1.60 V, 5 % derate  |
+| flow_hold     | flow  | at least 0  | {{HOLD}} | worst hold slack, ff, -40 C, 1.95 V, 5 % derate             |
+| flow_drc      | flow  | at most 0   | {{DRC}}  | violations left by the detailed router                      |
+| flow_unrouted | flow  | at most 0   | {{UNR}}  | signal nets with no routed wire                             |
+| flow_antenna  | flow  | at most 0   | {{ANT}}  | nets that break the antenna rule after routing              |
 
 The testbench (tb/amidra_seq_tb.sv, run by scripts/seq_bench.tcl) runs two
 harnesses, DEAD = 1 and DEAD = 3, each from its own fixed seed for 100,000
