@@ -572,8 +572,15 @@ the bias block's met1 rail along the top edge.
 ==============
 
 The stretch row ce_fast (current efficiency of the fast step, at least 0.8)
-is missed at 0.381, and three recorded attempts are in "Current efficiency of
+is missed at {{CEFAST}}, and three recorded attempts are in "Current efficiency of
 the fast step". It carries them as out_of_reach in the locked limits, gates
-nothing and stands in signoff/pending with that figure. Every other row is met at the four corners in CI and at the four
-crossings of ``make crossings`` (2026-12-25). Antenna and density rules are
+nothing and stands in signoff/pending with that figure.
+
+model_settle (the model's fast-range settling within 15 % of the
+transistors') is missed at ss_cold since the choppers were added, at
+{{MSCOLD}} % (model {{MSMODEL}} ns against transistors {{MSTR}} ns, extracted),
+and met at tt, ss_hot and ff_hot. Three recorded attempts are in "Model
+settling at ss_cold with the choppers", and the row stands in
+signoff/pending with that figure. Every other row is met at the four corners
+in CI and at the four crossings of ``make crossings`` ({{CROSSDATE}}). Antenna and density rules are
 not run, because the sign-off does not run them for this kit.

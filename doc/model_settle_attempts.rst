@@ -9,8 +9,11 @@ The row model_settle holds the fast-range settling time of the Verilog-A
 model within 15 % of the transistors' at every corner. It was met on the
 drawing before the choppers (7.6, 12.0, 7.9 and 3.0 % at tt, ss_cold, ss_hot
 and ff_hot). With the choppers drawn, the first clean-clone run of
-``make test`` gave 7.0, 25.9, 4.7 and 4.8 %. At ss_cold the extracted
-transistors settle in 80.2 ns (rising edge) and the model in 59.4 ns. The
+``make test`` gave 7.0, 25.9, 4.7 and 4.8 %, and the model testbench run at
+each corner after the floor on irel (``signoff sim signoff/amidra.toml model
+--corner CORNER``, which the last clean-clone run repeats) gave 6.5, 26.3,
+4.8 and 8.3 %. At ss_cold the extracted transistors settle in 80.2 ns
+(rising edge) and the model in 59.1 ns. The
 three attempts below did not bring every corner inside 15 % at once, so the
 row stands in signoff/pending with this note, and every other row is met.
 

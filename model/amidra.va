@@ -111,7 +111,7 @@ module amidra_va(vdd, vss, ibias, rng, inp, inn, out, en, cha, chb);
         rout   = rout_lp + sel * (rout_fast - rout_lp);
         cout   = cout_lp + sel * (cout_fast - cout_lp);
         tau2   = 1.0 / (`M_TWO_PI * (fp2_lp + sel * (fp2_fast - fp2_lp)));
-        irel   = scale * (irel_lp + sel * (irel_fast - irel_lp)) + 1e-12;
+        irel   = scale * (irel_lp + sel * (irel_fast - irel_lp)) + 1e-6;
         ksrc   = ksrc_lp + sel * (ksrc_fast - ksrc_lp);
         ksnk   = ksnk_lp + sel * (ksnk_fast - ksnk_lp);
 
@@ -120,7 +120,9 @@ module amidra_va(vdd, vss, ibias, rng, inp, inn, out, en, cha, chb);
         // the node drive. In the open-loop pulse run the transistors' output
         // current collapses faster than it builds up, so while the drive
         // carries more current than its target the pole rises by that
-        // current over irel.
+        // current over irel. irel keeps a floor of 1 uA, the rounding of
+        // that current, because with EN low it would fall to nothing and
+        // shrink tau2 a millionfold, which held ngspice in femtosecond steps.
         vin     = V(inp, inn) - polarity * vos;
         target  = law(vin, gm, beta, isrc, isnk);
         ilag    = law(V(drive), gm, beta, isrc, isnk);
