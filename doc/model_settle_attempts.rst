@@ -76,8 +76,8 @@ corners on the extraction. None changed a transistor figure.
      - not run to the end
 
 The run of attempt 1 at ff_hot and that of attempt 2 at tt stopped in a
-model run that held the sparse solver in picosecond steps, before KLU was
-set for every model run. Each attempt moved the corner that sits at the
+model run that held ngspice in picosecond steps, before the floor on irel
+(see "Model off runs stalled in tiny time steps"). Each attempt moved the corner that sits at the
 jump of the settling measure rather than removing it. A lag on the model's
 inputs of 4 ns or more, with fp2 refitted to the phase margin, put ss_cold,
 ss_hot and ff_hot within 3 % in a scan on fixed cards, but no block run
