@@ -21,17 +21,17 @@ a low-power range for the time between conversions.
 
 Features:
 
-* settles a full-scale 300 mV step on 10 pF to 0.1 % in 45 ns (tt) and at
-  most 92 ns over the corners, on the extracted layout
+* settles a full-scale 300 mV step on 10 pF to 0.1 % in 64 ns (tt) and at
+  most 81 ns over the corners, on the extracted layout
 * 104 uA quiescent current in the fast range and 13.4 uA in the low-power
   range (tt)
 * 1.6 to 1.98 V supply, -40 to 85 C, 0.75 to 1.05 V signal range
 * 1 uA reference current, every bias derived from it
 * chopped offset mode with its sequencer: the pair mean of two conversions
-  has an offset sigma of {{DSCHOP}} uV against {{DSPLAIN}} mV unchopped (tt)
-* power-down pin EN: 0.6 nA with EN low (tt), awake within 1.8 us (fast
-  range) and 7.8 us (low-power range) at every corner
-* 80.7 x 162.2 um (13090 um2) drawn in Magic from the PDK's generators, with
+  has an offset sigma of 11.3 uV against 1.99 mV unchopped (tt)
+* power-down pin EN: 0.7 nA with EN low (tt), awake within 1.8 us (fast
+  range) and 7.7 us (low-power range) at every corner
+* 80.7 x 166.9 um (13465 um2) drawn in Magic from the PDK's generators, with
   a LEF abstract
 * continuous-time Verilog-A model for OpenVAF, fitted to the transistors at
   each corner
@@ -131,62 +131,73 @@ in section 5.1, unless it is marked schematic or model.
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
 | Parameter                         | Conditions               | Min    | Typ    | Max     | Unit | Source    |
 +===================================+==========================+========+========+=========+======+===========+
-| Settling to 0.1 %, fast range     | 0.75 to 1.05 V and back  | 36.9   | 45.4   | 91.5    | ns   | extracted |
+| Settling to 0.1 %, fast range     | 0.75 to 1.05 V and back  | 53.2   | 63.7   | 80.2    | ns   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Settling to 0.1 %, low-power      | 0.75 to 1.05 V and back  | 367.4  | 404.8  | 589.1   | ns   | extracted |
+| Settling to 0.1 %, low-power      | 0.75 to 1.05 V and back  | 469.4  | 477.3  | 614.3   | ns   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Settling, fast, VDD 1.45 V        | 0 and 70 C (stretch row) | 100.7  | 137.0  | 166.9   | ns   | extracted |
+| Settling, fast, VDD 1.45 V        | 0 and 70 C (stretch row) | 94.2   | 132.6  | 162.2   | ns   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Quiescent current, fast range     | VDD pin, switch closed   | 87.0   | 104.4  | 115.3   | uA   | extracted |
+| Settling, fast, phase B           | 0.75 to 1.05 V and back  | 63.6   | 63.6   | 80.1    | ns   | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Quiescent current, fast range     | VDD pin, switch closed   | 86.9   | 104.2  | 115.0   | uA   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
 | Quiescent current, low-power      | VDD pin, switch closed   | 11.0   | 13.4   | 15.4    | uA   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Open-loop DC gain, fast range     | OUT 0.75 to 1.05 V       | 70.9   | 73.9   | 75.9    | dB   | extracted |
+| Open-loop DC gain, fast range     | OUT 0.75 to 1.05 V       | 71.0   | 73.9   | 75.8    | dB   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Open-loop DC gain, low-power      | OUT 0.75 to 1.05 V       | 71.6   | 73.7   | 75.1    | dB   | extracted |
+| Open-loop DC gain, low-power      | OUT 0.75 to 1.05 V       | 71.6   | 73.6   | 74.8    | dB   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Unity-gain frequency, fast        | 10 pF, 0.9 V             | 7.75   | 9.28   | 9.28    | MHz  | extracted |
+| Unity-gain frequency, fast        | 10 pF, 0.9 V             | 7.67   | 9.20   | 9.20    | MHz  | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Unity-gain frequency, low-power   | 10 pF, 0.9 V             | 1.06   | 1.43   | 1.57    | MHz  | extracted |
+| Unity-gain frequency, low-power   | 10 pF, 0.9 V             | 1.05   | 1.42   | 1.55    | MHz  | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Phase margin, fast range          | 5 to 20 pF               | 67.0   | 75.9   | 84.3    | deg  | extracted |
+| Phase margin, fast range          | 5 to 20 pF, both phases  | 63.6   | 74.0   | 82.7    | deg  | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Phase margin, low-power           | 5 to 20 pF               | 61.2   | 71.2   | 81.1    | deg  | extracted |
+| Phase margin, low-power           | 5 to 20 pF, both phases  | 58.8   | 69.6   | 80.0    | deg  | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Phase margin, switch open         | C_out only, both ranges  | 51.0   | 52.2   | 60.0    | deg  | extracted |
+| Phase margin, switch open         | C_out only, both ranges  | 48.2   | 49.0   | 55.8    | deg  | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| FVF loop phase margin             | each loop, both ranges   | 74.3   | 74.4   | 78.2    | deg  | extracted |
+| FVF loop phase margin             | each loop, both ranges   | 74.5   | 74.6   | 78.5    | deg  | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Input offset sigma, fast range    | 30 samples, 3 corners    |        | 2.96   | 3.12    | mV   | extracted |
+| Input offset sigma, fast range    | 30 samples, 3 corners    |        | 1.99   | {{OFFMAXF}}| mV   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Input offset sigma, low-power     | 30 samples, 3 corners    |        | 2.90   | 3.09    | mV   | extracted |
+| Input offset sigma, low-power     | 30 samples, 3 corners    |        | 1.86   | {{OFFMAXL}}| mV   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Peak load current, fast step      | worse edge               | 158.5  | 204.4  | 204.4   | uA   | extracted |
+| Pair offset sigma, fast range     | chopped, 30 samples      |        | 11.3   | {{CHOPMAXF}}| uV   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Current efficiency, fast step     | peak load over VDD pin   |        | 0.381  |         |      | extracted |
+| Pair offset sigma, low-power      | chopped, 30 samples      |        | 11.4   | {{CHOPMAXL}}| uV   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Output noise, fast range          | 1 Hz to 10 GHz           | 46.3   | 59.3   | 67.3    | uV   | extracted |
+| Input chopper on-resistance       | 0.75 to 1.05 V           | 162    | 470    | 1969    | Ohm  | schematic |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Output noise, low-power           | 1 Hz to 10 GHz           | 42.2   | 57.1   | 68.4    | uV   | extracted |
+| VBPC kick of a swap               | at the next acquisition  | 1.16   | 1.42   | 2.65    | mV   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Acquisition error at 300 ns       | against 3 us, 5 levels   | 0.0003 | 0.0007 | 0.0020  | LSB  | extracted |
+| Peak load current, fast step      | worse edge               | 156.1  | 195.4  | 195.4   | uA   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Drain headroom margin, fast       | OUT 0.75 and 1.05 V      | 60.7   | 110.3  | 194.6   | mV   | extracted |
+| Current efficiency, fast step     | peak load over VDD pin   |        | 0.371  |         |      | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Output noise, fast range          | 1 Hz to 10 GHz           | 51.7   | 60.5   | 71.8    | uV   | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Output noise, low-power           | 1 Hz to 10 GHz           | 43.2   | 57.5   | 68.5    | uV   | extracted |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Acquisition error at 300 ns       | against 3 us, plain and  | 0      | 0.0007 | 0.0020  | LSB  | extracted |
+|                                   | chopped                  |        |        |         |      |           |
++-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
+| Drain headroom margin, fast       | OUT 0.75 and 1.05 V      | 60.7   | 110.3  | 194.4   | mV   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
 | Load resistance A to C, fast      | C within 50 mV           | 12.0   | 13.5   | 16.0    | kOhm | schematic |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
 | Load resistance A to C, low-power | C within 50 mV           | 84.0   | 93.8   | 108.6   | kOhm | schematic |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Model settling error              | fast range, each corner  | 3.0    | 7.6    | 12.0    | %    | model     |
+| Model settling error              | fast range, each corner  | 4.8    | 6.5    | 26.3    | %    | model     |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Supply current, EN low            | both ranges, IBIAS on or | 0.0002 | 0.0006 | 0.054   | uA   | extracted |
+| Supply current, EN low            | both ranges, IBIAS on or | 0.0002 | 0.0007 | 0.054   | uA   | extracted |
 |                                   | open                     |        |        |         |      |           |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Wake time, fast range             | EN rising to 0.3 mV      | 1.28   | 1.43   | 1.75    | us   | extracted |
+| Wake time, fast range             | EN rising to 0.3 mV      | 1.28   | 1.42   | 1.73    | us   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Wake time, low-power              | EN rising to 0.3 mV      | 4.88   | 5.69   | 7.78    | us   | extracted |
+| Wake time, low-power              | EN rising to 0.3 mV      | 5.05   | 5.67   | 7.69    | us   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Supply current, EN high, IBIAS    | not a supported state,   | 0.0007 | 1.50   | 1.67    | uA   | extracted |
+| Supply current, EN high, IBIAS    | not a supported state,   | 0.0003 | 0.34   | 2.59    | uA   | extracted |
 | open                              | both ranges              |        |        |         |      |           |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
 
@@ -197,7 +208,7 @@ The quiescent current is the VDD pin current averaged from 5 to 6 us with the
 sampling switch closed. The noise is integrated from ``.noise`` at the
 sampled node, with the testbench's 1 kOhm source resistor left out. The
 sampling switch is in the figure (12 uV at tt in the fast range), and the
-poly resistors give 4.9 % of the noise power at tt. ngspice has no periodic
+poly resistors give 4.8 % of the noise power at tt. ngspice has no periodic
 noise analysis, so this is an estimate of the noise that the sampling
 capacitor holds. The acquisition error compares each 300 ns acquisition with
 a 3 us acquisition of the same level after the same preset, in LSB of
@@ -212,15 +223,16 @@ With IBIAS open it prints the VDD pin current 8 us (fast) or 24 us
 5.1 Runs
 --------
 
-The figures come from a ``signoff run signoff/amidra.toml`` of the final
-drawing on 2026-12-25, the same run that ``make test`` makes, with these
-exceptions. The
-spread of the quiescent current, the unity-gain frequency and the typical
-gain at 0.9 V come from the model testbench's transistor runs in that same
-sign-off run. The low-power settling samples and the offset sigma at ss_cold
-and ff_hot come from ``make mismatch`` (2026-12-25). The load resistance rows
-are schematic figures of the same sign-off run, and the model row is the
-model testbench's.
+The figures come from the ``signoff run signoff/amidra.toml`` that ``make
+test`` made in the clean-clone CI run of the chopped buffer on 2026-12-25,
+with these exceptions. The spread of the quiescent current, the unity-gain
+frequency and the typical gain and low-power phase margin at 0.9 V come from
+the model testbench's transistor runs in that same sign-off run. The offset
+sigma and the pair offset sigma at ss_cold and ff_hot come from ``make
+mismatch`` ({{MMDATE}}). The load resistance rows and the input chopper's
+on-resistance are schematic figures of the same sign-off run, and the model
+row is the model testbench's. Both phase margin rows include the phase-B
+rows (pm_chop) and the 30 mismatch samples at tt.
 
 6. Typical performance curves
 =============================
@@ -308,18 +320,18 @@ own C_out (phase margin at least 51 deg).
 EN high turns the buffer on. With EN low every mirror gate and bias line is
 clamped, node C and the gates of both M4 are held, and a series switch opens
 the drain of each level shifter, so the VDD pin draws only leakage: at most
-0.054 uA over the corners (ff_hot) and 0.0006 uA at tt, with IBIAS
+0.054 uA over the corners (ff_hot) and 0.0007 uA at tt, with IBIAS
 delivering or open. IBIAS may keep sinking its 1 uA, which then flows to VSS
 through the clamp on the IBIAS node, and OUT floats, so the SAR's sampling
 switch should be open. After EN rises, with RNG held, OUT is within 0.3 mV
-of its final value after at most 1.75 us in the fast range and 7.78 us in
+of its final value after at most 1.73 us in the fast range and 7.69 us in
 the low-power range (ss_cold is slowest). The VBPC line sets most of that
 time, because it is held at VDD in power-down and falls by about 1.1 V at
 Ib / 4 into its 2 pF hold capacitor on wake. Raise EN at least 3 us (fast)
 or 15 us (low-power) before an acquisition.
 
-EN high with IBIAS open is not a supported state. The buffer then drew 1.44
-to 1.67 uA at tt and ff_hot and under 0.02 uA at ss_cold and ss_hot, with
+EN high with IBIAS open is not a supported state. The buffer then drew 0.33
+to 2.59 uA at tt and ff_hot and under 0.04 uA at ss_cold and ss_hot, with
 OUT at neither INP nor a defined level.
 
 7.5 Chopped offset mode
@@ -331,9 +343,9 @@ SAR's back end can average each pair of conversions of a DC channel. Three
 chopper sets swap the two halves of the signal path: transmission gates at
 the inputs (S_in), four switched cascodes in place of M7c and M8c (S_p) and
 four series switches at the NMOS mirror (S_n). Phase A is the plain buffer.
-The mean of a pair had an offset sigma of {{DSCHOP}} uV (fast) and
-{{DSCHOPLP}} uV (low-power) over 30 fixed-seed samples at tt, against
-{{DSPLAIN}} and {{DSPLAINLP}} mV in phase A alone (extracted, section 5.1).
+The mean of a pair had an offset sigma of 11.3 uV (fast) and
+11.4 uV (low-power) over 30 fixed-seed samples at tt, against
+1.99 and 1.86 mV in phase A alone (extracted, section 5.1).
 
 The sequencer amidra_seq, synthesisable SystemVerilog hardened by the stock
 OpenROAD flow on sky130_fd_sc_hd, drives CHA and CHB from the SAR's clock.
@@ -367,12 +379,12 @@ acquisitions, keep CLK running from one cycle before SAMPLE falls until two
 cycles after, start a channel with a phase-A acquisition after a reset or a
 change of CHOP, convert each level twice and average the pair.
 
-Each swap draws {{SWAPFC}} fC from the source at INP (tt), or {{SWAPNA}} nA at
-1 MS/s, and leaves VBPC within {{KICKMAX}} mV of its level when the next
+Each swap draws 7.7 fC from the source at INP (tt), or 7.7 nA at
+1 MS/s, and leaves VBPC within 2.7 mV of its level when the next
 acquisition starts 0.7 us later. The sequencer holds 26 cells on a die of
-40.02 x 40.8 um, meets its 20 ns clock with {{SETUP}} ns of setup slack at ss,
--40 C, 1.60 V and {{HOLD}} ns of hold slack at ff, -40 C, 1.95 V with a 5 %
-derate, and draws {{BURSTPC}} pC over one nine-cycle burst and {{IDLENA}} nA
+40.02 x 40.8 um, meets its 20 ns clock with 8.07 ns of setup slack at ss,
+-40 C, 1.60 V and 0.239 ns of hold slack at ff, -40 C, 1.95 V with a 5 %
+derate, and draws 3.2 pC over one nine-cycle burst and 0.49 nA
 with CLK stopped (tt, from its own supply).
 
 8. Behavioural model
@@ -392,7 +404,8 @@ non-dominant pole tau2, and the output current is
 
 where v is the lagged input. tau2 shrinks by the output current over irel
 while that current is larger than the law gives for the present input, as
-the transistors' current collapses faster than it builds up. OUT carries
+the transistors' current collapses faster than it builds up. irel has a
+floor of 1 uA, so that with EN low the pole does not shrink a millionfold. OUT carries
 rout to mid-supply and cout to VSS. VDD draws iq plus ksrc times the sourced
 current and ksnk times the sunk one, and the currents scale with the
 reference current at IBIAS. EN blends in the same way as RNG: with EN low
@@ -410,27 +423,27 @@ sign-off run of section 5.1.
 +-------------+----------------------------------------------+------------+------------+-------+
 | Parameter   | Meaning                                      | Fast       | Low-power  | Unit  |
 +=============+==============================================+============+============+=======+
-| iq          | quiescent supply current (idle testbench)    | 104.4      | 13.44      | uA    |
+| iq          | quiescent supply current (idle testbench)    | 104.2      | 13.43      | uA    |
 +-------------+----------------------------------------------+------------+------------+-------+
-| gm          | small-signal transconductance (transfer)     | 1.066      | 0.168      | mS    |
+| gm          | small-signal transconductance (transfer)     | 1.060      | 0.167      | mS    |
 +-------------+----------------------------------------------+------------+------------+-------+
-| beta        | square-law boost (transfer)                  | 25.2       | 22.6       | mA/V2 |
+| beta        | square-law boost (transfer)                  | 25.0       | 22.0       | mA/V2 |
 +-------------+----------------------------------------------+------------+------------+-------+
-| isrc, isnk  | largest sourced and sunk current (transfer)  | 439, 402   | 272, 227   | uA    |
+| isrc, isnk  | largest sourced and sunk current (transfer)  | 429, 384   | 262, 217   | uA    |
 +-------------+----------------------------------------------+------------+------------+-------+
-| rout        | output resistance, DC gain gm rout (loop)    | 4.63       | 28.8       | MOhm  |
+| rout        | output resistance, DC gain gm rout (loop)    | 4.65       | 28.6       | MOhm  |
 +-------------+----------------------------------------------+------------+------------+-------+
-| cout        | output capacitance, crossover (loop)         | 7.37       | 7.74       | pF    |
+| cout        | output capacitance, crossover (loop)         | 7.42       | 7.51       | pF    |
 +-------------+----------------------------------------------+------------+------------+-------+
-| fp2         | non-dominant pole, phase margin (loop)       | 31.7       | 4.08       | MHz   |
+| fp2         | non-dominant pole, phase margin (loop)       | 27.9       | 3.72       | MHz   |
 +-------------+----------------------------------------------+------------+------------+-------+
-| irel        | collapse rate of a large current (pulse)     | 101        | 57         | uA    |
+| irel        | collapse rate of a large current (pulse)     | 98         | 46         | uA    |
 +-------------+----------------------------------------------+------------+------------+-------+
-| ksrc, ksnk  | supply overhead per load ampere (step)       | 0.16, 1.25 | 0.06, 1.08 |       |
+| ksrc, ksnk  | supply overhead per load ampere (step)       | 0.16, 1.27 | 0.07, 1.12 |       |
 +-------------+----------------------------------------------+------------+------------+-------+
 | vos         | systematic input offset, phase A (transfer)  | 50         |            | uV    |
 +-------------+----------------------------------------------+------------+------------+-------+
-| iq_off      | supply current with EN low (off testbench)   | 0.62       | 0.53       | nA    |
+| iq_off      | supply current with EN low (off testbench)   | 0.67       | 0.58       | nA    |
 +-------------+----------------------------------------------+------------+------------+-------+
 
 8.2 Fitting and accuracy
@@ -454,24 +467,30 @@ at 10 pF and 0.9 V.
 +----------+---------------------+----------------+-----------+-------------------+
 | Corner   | Transistors (ns)    | Model (ns)     | Error (%) | Phase margin      |
 +==========+=====================+================+===========+===================+
-| tt       | 45.4                | 48.9           | 7.6       | 75.9 / 76.0 deg   |
+| tt       | 63.7                | 59.5           | 6.5       | 74.0 / 74.2 deg   |
 +----------+---------------------+----------------+-----------+-------------------+
-| ss_cold  | 91.5                | 80.5           | 12.0      | 77.8 / 77.8 deg   |
+| ss_cold  | 80.2                | 59.1           | 26.3      | 74.1 / 74.2 deg   |
 +----------+---------------------+----------------+-----------+-------------------+
-| ss_hot   | 59.3                | 64.0           | 7.9       | 75.7 / 75.7 deg   |
+| ss_hot   | 73.9                | 77.4           | 4.8       | 72.9 / 73.0 deg   |
 +----------+---------------------+----------------+-----------+-------------------+
-| ff_hot   | 46.6                | 48.0           | 3.0       | 76.1 / 76.1 deg   |
+| ff_hot   | 65.2                | 59.8           | 8.3       | 74.6 / 74.4 deg   |
 +----------+---------------------+----------------+-----------+-------------------+
 
-The small-step overshoot (2 mV at 0.9 V) is under 0.1 % for both in the
-fast range. In the low-power range, which no row compares, the model's
-settling differs from the transistors' by 7.0 % at tt and by up to 40 % at
-ss_cold, and its small-step overshoot is about 1 % higher. The model
-testbench also runs the off testbench's power-down interval on both, and the
-model's supply current with EN low equals the transistors' at every corner,
-as it is fitted to it. The model does not carry noise, mismatch, temperature
-(it is fitted at each corner), the transient of a range change or of a wake,
-or the behaviour outside the signal range.
+At ss_cold the model misses the 15 % of model_settle, which stands in
+signoff/pending. The transistors' rising edge there approaches the 0.3 mV
+band without overshoot, while the two-pole model, which matches their phase
+margin, overshoots a little and stays inside the band sooner. The note
+"Model settling at ss_cold with the choppers" gives the three attempts to
+mend it. The small-step overshoot (2 mV at 0.9 V) in the fast range is 0 to
+0.06 % for the transistors and 0.16 to 0.68 % for the model. In the
+low-power range, which no row compares, the model settles 16 to 43 % sooner
+than the transistors, and its small-step overshoot is 0.3 to 1.6 % higher.
+Every model run uses ngspice's KLU solver. The model testbench also runs the
+off testbench's power-down interval on both, and the model's supply current
+with EN low equals the transistors' at every corner, as it is fitted to it.
+The model does not carry noise, mismatch, temperature (it is fitted at each
+corner), the transient of a range change or of a wake, or the behaviour
+outside the signal range.
 
 8.3 Replay
 ----------
@@ -486,7 +505,7 @@ model gave 0.0034 LSB (1 uV, ngspice's voltage tolerance) at every corner.
 
 ``make replay`` runs the first 50 acquisitions of the same sequence on the
 extracted transistors and on the model fitted at tt (scripts/replay.toml).
-Its run of 2026-12-25 gave a largest difference of the sampled values of
+Its last run, on the drawing before the choppers (2026-12-25), gave a largest difference of the sampled values of
 0.0051 LSB (target at most 0.5 LSB), and the transistors took 12.7 times
 as long as the model (37.5 s against 3.0 s for the 50 acquisitions).
 
@@ -503,17 +522,16 @@ prints the worst pair (own row model_chop, at most 0.5 LSB) and half the
 difference between the phase A and phase B samples, averaged over the pairs.
 It fails when that half-difference is more than 10 % away from -8 mV,
 because the offset then did not follow the phases and the pair figure
-proves nothing. The figures below come from a run by hand at tt on a card
-built from the table of section 8.1, with the PDK's tt models included as
-the sign-off header includes them. The deck took 8.1 s.
+proves nothing. The figures below come from the sign-off run of section 5.1
+on the card fitted at each corner.
 
-+-------------------------------------------+-----------+------+
-| Figure                                    | tt        | Unit |
-+===========================================+===========+======+
-| worst pair mean against the plain model   | 0.0017    | LSB  |
-+-------------------------------------------+-----------+------+
-| half-difference of phase A and phase B    | -7.998    | mV   |
-+-------------------------------------------+-----------+------+
++-------------------------------------------+-----------+-----------+-----------+-----------+------+
+| Figure                                    | tt        | ss_cold   | ss_hot    | ff_hot    | Unit |
++===========================================+===========+===========+===========+===========+======+
+| worst pair mean against the plain model   | 0.0017    | 0.0017    | 0.0017    | 0.0017    | LSB  |
++-------------------------------------------+-----------+-----------+-----------+-----------+------+
+| half-difference of phase A and phase B    | -7.998    | -7.999    | -7.998    | -7.998    | mV   |
++-------------------------------------------+-----------+-----------+-----------+-----------+------+
 
 8.4 Compiling and using the model
 ---------------------------------
@@ -550,18 +568,20 @@ matches its schematic in netgen's LVS. The areas are the sign-off's figures.
 +=============+===============+============+
 | amidra_bias | 57.5 x 30.0   | 1725       |
 +-------------+---------------+------------+
-| amidra_core | 68.0 x 133.2  | 9098       |
+| amidra_core | 68.0 x 138.5  | 9415       |
 +-------------+---------------+------------+
-| amidra      | 80.7 x 162.2  | 13090      |
+| amidra      | 80.7 x 166.9  | 13465      |
 +-------------+---------------+------------+
 
 The bias block lies over the core, turned by 180 degrees, so that the two
-share the VDD rail between them. The sign-off holds the top cell to at most
+share the VDD rail between them. The input chopper is a row of its own at the
+bottom of the core, and the cascode and mirror switches sit in the output
+stage beside the devices that they swap. The sign-off holds the top cell to at most
 14,000 um2. ``make layout`` also writes the LEF abstract
 build/layout/amidra.lef, with every pin on its own metal and the rest of the
 cell as obstruction, and the sign-off's lef check holds it to the layout.
-INP is on the left edge, and IBIAS, RNG, EN, INN and OUT are on the right
-edge, all on met2. VDD is the met1 rail that the two blocks share, and VSS
+INP, CHA and CHB are on the left edge, and IBIAS, RNG, EN, INN and OUT are
+on the right edge, all on met2. VDD is the met1 rail that the two blocks share, and VSS
 the bias block's met1 rail along the top edge.
 
 .. figure:: amidra_layout.png
@@ -572,13 +592,13 @@ the bias block's met1 rail along the top edge.
 ==============
 
 The stretch row ce_fast (current efficiency of the fast step, at least 0.8)
-is missed at {{CEFAST}}, and three recorded attempts are in "Current efficiency of
+is missed at 0.371, and three recorded attempts are in "Current efficiency of
 the fast step". It carries them as out_of_reach in the locked limits, gates
 nothing and stands in signoff/pending with that figure.
 
 model_settle (the model's fast-range settling within 15 % of the
 transistors') is missed at ss_cold since the choppers were added, at
-{{MSCOLD}} % (model {{MSMODEL}} ns against transistors {{MSTR}} ns, extracted),
+26.3 % (model 59.1 ns against transistors 80.2 ns, extracted),
 and met at tt, ss_hot and ff_hot. Three recorded attempts are in "Model
 settling at ss_cold with the choppers", and the row stands in
 signoff/pending with that figure. Every other row is met at the four corners

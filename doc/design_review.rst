@@ -449,7 +449,7 @@ that review.
      - M7c and M8c became four switched cascodes 68/0.3 (S_p), gate at VBPC
        through an NMOS pass device when closed and at VDD when open, so
        nothing sits in series with the boosted current. S_n is four series
-       nfet_01v8 30/0.15. The swap's kick on VBPC was {{KICKMAX}} mV at
+       nfet_01v8 30/0.15. The swap's kick on VBPC was 2.65 mV at
        most when the next acquisition started (ss_hot), inside 5 mV.
      - boost_fast, headroom_fast, pm_lp, pm_chop, settle_chop,
        function_chop and chop_kick (at most 5 mV) at every corner.
@@ -460,9 +460,9 @@ that review.
      - minor
      - The chopped deck clocks the sequencer in bursts of nine cycles
        around the reset release and each fall of SAMPLE, holds power-up and
-       three pairs, and was timed at ss_cold ({{FCTIME}} on the extraction in
+       three pairs, and was timed at ss_cold (111 s on the extraction in
        the clean-clone CI run).
-     - The CI time of the clean-clone run in the README ({{CITIME}}).
+     - The CI time of the clean-clone run in the README (11 min 34 s).
    * - CM1
      - Reset, and the first close after its release, may change the phase
        while SAMPLE is high.

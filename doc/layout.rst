@@ -33,17 +33,18 @@ signoff/amidra_drawn.toml).
      - reference mirror, range segments and switches, source and cascode
        lines, VBPC capacitor, RNG and EN inverters, power-down clamps
    * - amidra_core
-     - 68.0 x 133.2
-     - 9098
-     - input section (quad and both FVFs), load section, output section,
-       both plates of C_out, supply straps
+     - 68.0 x 138.5
+     - 9415
+     - input chopper row, input section (quad and both FVFs), load section,
+       output section with the switched cascodes and mirror switches, both
+       plates of C_out, supply straps
    * - amidra
-     - 80.7 x 162.2
-     - 13090
+     - 80.7 x 166.9
+     - 13465
      - both leaves, the channel of bias and range lines, the FVF joins,
        supplies and pins
 
-The whole buffer takes 13090 um2 against a bound of 14,000 um2.
+The whole buffer takes 13465 um2 against a bound of 14,000 um2.
 
 2. Floor plan and matching
 --------------------------
@@ -153,10 +154,10 @@ left of the core to the core's own edge ports. One more track takes the bias
 block's VSS rail, now along the top edge of the cell, down to the VSS rail of
 the output section. Each FVF loop is closed in the top cell by a met3 track
 from GD_A to G_A on the left of the core and from GD_B to G_B on the right.
-INP is pinned on the left edge, and IBIAS, RNG and EN (facing right after
-the turn), INN and OUT on the right edge, all on met2. VDD and VSS are pinned
+INP, CHA and CHB are pinned on the left edge, and IBIAS, RNG and EN (facing
+right after the turn), INN and OUT on the right edge, all on met2. VDD and VSS are pinned
 on the shared rail and on the bias block's VSS rail. The top cell measures
-80.7 x 162.2 um (13090 um2), against a bound of 14,000 um2 in the drawn
+80.7 x 166.9 um (13465 um2), against a bound of 14,000 um2 in the drawn
 cells' sign-off, and ``make layout`` writes its LEF abstract to
 build/layout/amidra.lef with ``lef write -hide``, so that everything but the
 pins is obstruction.

@@ -3,10 +3,6 @@
 # ============================================================================
 
 # usage: tclsh scripts/flow.tcl
-# Empties build/flow and runs the flow's Makefile there on flow/config.mk,
-# so that every output lies under build/flow; then types the routed netlist
-# out for ngspice (scripts/seq_netlist.tcl). NUM_CORES, if set, caps the
-# flow's threads (default: nproc).
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 

@@ -3,11 +3,6 @@
 # ============================================================================
 
 # usage: tclsh scripts/flow_figures.tcl
-# Reads the reports and logs that scripts/flow.tcl left in build/flow and
-# prints setup_slack_ns (worst setup, slow corner), hold_slack_ns (worst
-# hold, fast corner), drc_violations (detailed routing), unrouted_nets and
-# antenna_violations (nets that break the antenna rule after routing). A
-# missing report or a line that does not parse exits 1 with no figure.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set flow [file join $root build flow]

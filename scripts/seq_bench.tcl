@@ -3,10 +3,6 @@
 # ============================================================================
 
 # usage: tclsh scripts/seq_bench.tcl
-# Compiles rtl/amidra_seq.sv with tb/amidra_seq_tb.sv (iverilog -g2012) in
-# $SIGNOFF_DIR, or in build/seq outside signoff, runs the testbench with vvp
-# and prints 'seq_failures = N'. A missing tool, a compile error, a crash or
-# a run without its failure line exits 1 and prints no figure.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 

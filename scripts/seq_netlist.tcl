@@ -3,16 +3,6 @@
 # ============================================================================
 
 # usage: tclsh scripts/seq_netlist.tcl
-# Reads the flow's routed netlist (6_final.v in build/flow) and writes
-# build/seq/amidra_seq.spice: one X instance of a kit cell for each placed
-# cell that has logic pins (taps, fill and decaps have none and are left
-# out), each cell's ports in the order of its .subckt line in the kit's
-# sky130_fd_sc_hd.spice, its power pins on VDDD and VSSD; a copy of each
-# cell used, with ad, as, pd and ps on every transistor, which the kit's
-# netlists leave out; and a capacitor to VSSD on each net, its value the
-# flow's extracted total from its SPEF, or else an estimate of 1 fF plus
-# 1 fF for each input pin on the net. It fails when the outputs CHA, CHB or
-# PHASE are not driven straight from a flip-flop.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set results [file join $root build flow results sky130hd amidra_seq base]

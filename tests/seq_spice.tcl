@@ -3,13 +3,6 @@
 # ============================================================================
 
 # usage: tclsh tests/seq_spice.tcl   (make seq-spice, after make flow)
-# Writes a deck into build/seq that loads the kit's models (section tt of
-# libs.tech/combined/sky130.lib.spice) and build/seq/amidra_seq.spice, clocks
-# the sequencer at 50 MHz with 1 ns edges through a reset release and five
-# falls of SAMPLE, and compares CHA, CHB and PHASE in the middle of 23
-# cycles with what the rules of the sequence give (AMIDRA architecture,
-# section 7.2). It also prints the largest level that CHA and CHB held
-# together and the mean supply current. Any ngspice error, a missing value or a wrong level exits 1.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set dir [file join $root build seq]

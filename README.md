@@ -69,16 +69,23 @@ IBIAS open is not a supported state.
 
 The table below gives the worst figure of each row at each corner on the
 extracted layout, from the run of `signoff run signoff/amidra.toml` that
-`make test` made on this tree (2026-12-25), and beside it the worst figure
-over the corners on the schematic of the same sizes, from `signoff sim
-signoff/amidra.toml step loop fvf idle offset function headroom rload noise
-off --corner tt,ss_cold,ss_hot,ff_hot --schematic` (for the rows held at tt
-only, its tt figure). That schematic carries junction
-areas but no wire loads, because the extraction replaced them. The corners
-are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C, resistors and capacitors high),
-ss_hot (1.6 V, 85 C, high) and ff_hot (1.98 V, 85 C, low). The rows from
-headroom_fast down are the project's own, and the two stretch rows (ce_fast,
-settle_fast_1v45) gate nothing.
+`make test` made in the clean-clone CI run of section 4 (2026-12-25), and
+beside it the worst figure over the corners on the schematic of the same
+sizes, from `signoff sim signoff/amidra.toml step loop fvf idle function
+headroom rload noise off ron_chop function_chop --corner
+tt,ss_cold,ss_hot,ff_hot --schematic --samples 0` and, for the rows with
+mismatch samples, `signoff sim signoff/amidra.toml offset chop_offset step
+loop idle --corner tt --schematic` (for the rows held at tt only, its tt
+figure). That schematic carries junction areas but no wire loads, because
+the extraction replaced them, and the sequencer of function_chop is its
+typed-out routed netlist in both columns. The model, sequencer and flow rows
+have no schematic figure. The corners are tt (1.8 V, 27 C), ss_cold (1.6 V,
+-40 C, resistors and capacitors high), ss_hot (1.6 V, 85 C, high) and ff_hot
+(1.98 V, 85 C, low). The rows from headroom_fast down are the project's own,
+and the two stretch rows (ce_fast, settle_fast_1v45) gate nothing.
+model_settle misses at ss_cold and stands in signoff/pending, with the three
+recorded attempts of the note "Model settling at ss_cold with the choppers"
+in doc/.
 
 | Row                  | Limit         | Unit | tt      | ss_cold | ss_hot  | ff_hot  | schematic |
 |----------------------|---------------|------|--------:|--------:|--------:|--------:|----------:|
@@ -128,10 +135,12 @@ Its post (bench/measure/devices.tcl) prints the current of each clamp and of
 M6b, M2 and M4a, summed over their extracted fingers. With EN low at tt
 every clamp carries under 0.2 nA apart from the IBIAS clamp, which sinks the
 1 uA reference when it is delivered. With EN high and IBIAS open, a state
-that the buffer does not support, the same runs drew 1.44 uA (low-power) and
-1.50 uA (fast) at tt, 1.67 and 0.85 uA at ff_hot, and under 0.02 uA at
+that the buffer does not support, the same runs drew 0.34 uA (low-power) and
+0.33 uA (fast) at tt, 2.59 and 1.31 uA at ff_hot, and under 0.04 uA at
 ss_cold and ss_hot, against 10.3 to 115.7 uA before EN was added (see "No
-off state with IBIAS open" in doc/).
+off state with IBIAS open" in doc/). The chopper inverters first raised the
+off current at ff_hot from 0.054 to 0.149 uA, until they were drawn at
+L = 0.5 (see "Chopper inverters leaked with EN low" in doc/).
 
 The offset rows are the sigma of 30 fixed-seed mismatch samples at tt, and the
 four rows ending in _mismatch hold every one of 30 samples at tt to the limit.
@@ -147,32 +156,37 @@ the largest value of each corner is given. ce_fast misses and stands in
 signoff/pending with its three recorded attempts. model_settle compares the
 Verilog-A model, fitted at each corner to the extracted transistors, with
 those transistors on the fast step, and model_replay is the model's worst
-acquisition error over the 1000 levels of the replay. Both are model figures
+acquisition error over the 1000 levels of the replay, and model_chop the
+chopped replay's worst pair against the plain model. They are model figures
 and have no schematic column. The noise rows integrate the output noise at
 the sampled node from 1 Hz to 10 GHz with the testbench's source resistor
-left out, and print the poly resistors' share of it (4.9 % at tt in the fast
+left out, and print the poly resistors' share of it (4.8 % at tt in the fast
 range).
 
 The model testbench (scripts/model_bench.tcl) fits the model at each corner
 from the extracted transistors' idle, loop, open-loop sweep and open-loop
 pulse runs, and then runs both through the step testbench. In the sign-off
-run above it gave at tt settling times of 45.4 ns (transistors) and 48.9 ns
-(model), phase margins of 75.9 and 76.0 deg and small-step overshoots of 0
-and 0.015 %. It also runs the power-down interval of the off testbench on
+run above it gave at tt settling times of 63.7 ns (transistors) and 59.5 ns
+(model), phase margins of 74.0 and 74.2 deg and small-step overshoots of 0
+and 0.23 %. At ss_cold the transistors took 80.2 ns and the model 59.1 ns,
+26.3 % apart, which is the open row. Every model run uses ngspice's KLU
+solver (see "Model off runs stalled in tiny time steps" in doc/). It also runs the power-down interval of the off testbench on
 both, and the model's supply current with EN low, fitted to the
-transistors', equals theirs at every corner. `make replay` (2026-12-25) ran the first 50 acquisitions of the replay on the extracted
-transistors and on the model fitted at tt: the sampled values differed by at
-most 0.0051 LSB (target at most 0.5 LSB), and the transistors took 12.7 times
-as long as the model (37.5 s against 3.0 s). The datasheet gives the model's
+transistors', equals theirs at every corner. `make replay` ran the first 50
+acquisitions of the replay on the extracted transistors and on the model
+fitted at tt on the drawing before the choppers: the sampled values differed
+by at most 0.0051 LSB (target at most 0.5 LSB), and the transistors took 12.7
+times as long as the model (37.5 s against 3.0 s). It was not run again on
+the chopped buffer. The datasheet gives the model's
 equations, parameters and limits.
 
 The supply current is held at tt only, and its spread is given here for the
 datasheet. The model testbench's idle runs of the extraction in the same
-sign-off run gave 87.0 to 115.3 uA in the fast range and 11.0 to 15.4 uA in
+sign-off run gave 86.9 to 115.0 uA in the fast range and 11.0 to 15.4 uA in
 the low-power range over the four corners (ss_cold lowest, ff_hot highest),
-and the 30 mismatch samples of iq_fast_mismatch ran from 98.0 to 112.7 uA at
-tt. `make mismatch`
-(2026-12-25, on the extraction) gave these figures outside CI.
+and the 30 mismatch samples of iq_fast_mismatch ran from 97.2 to 111.0 uA at
+tt. `make mismatch` ({{MMDATE}}, on the extraction) gave these figures
+outside CI.
 
 | Row                | Figure                                   | Limit        |
 |--------------------|------------------------------------------|--------------|
@@ -181,15 +195,13 @@ tt. `make mismatch`
 | offset_fast        | sigma 3.12 mV at ss_cold, 2.88 at ff_hot | at most 4    |
 | offset_lp          | sigma 3.09 mV at ss_cold, 2.86 at ff_hot | at most 4    |
 
-The power-down devices shifted the fixed-seed mismatch draws of every later
-device, so the 30 samples are a new set. The offset sigma at tt went from
-2.66 to 2.96 mV (fast) on the extraction and from 1.87 to 2.93 mV on the
-schematic. Runs of 100 schematic samples at tt in the fast range (`signoff
-sim signoff/amidra.toml offset --corner tt --at rng=1 --schematic --samples
-100`, on this tree and on the tree before EN) gave 2.33 mV before and
-2.58 mV after, and their first 30 samples reproduce 1.87 and 2.93 mV. The
-change is therefore mostly the spread of a 30-sample estimate, whose
-standard error is about 13 %.
+The chopper devices shifted the fixed-seed mismatch draws of every later
+device, so the 30 samples are a new set again. The offset sigma at tt went
+from 2.96 to 1.99 mV (fast) and from 2.90 to 1.86 mV (low-power) on the
+extraction. The standard error of a 30-sample sigma is about 13 %. No
+longer run was made to tell how much of the change is the new set of draws
+and how much the circuit, which now has the input chopper in front of the
+quad.
 
 The sampling switch of the testbench holds at most 500 Ohm over 0.75 to
 1.05 V. `make ron` printed a worst case of 197 Ohm (ss at 1.45 V and 70 C)
@@ -230,12 +242,14 @@ the same `make test`.
 | Cell        | Size (um)     | Area (um2) |
 |-------------|---------------|-----------:|
 | amidra_bias | 57.5 x 30.0   | 1725       |
-| amidra_core | 68.0 x 133.2  | 9098       |
-| amidra      | 80.7 x 162.2  | 13090      |
+| amidra_core | 68.0 x 138.5  | 9415       |
+| amidra      | 80.7 x 166.9  | 13465      |
 
 The bias block lies over the core, turned by 180 degrees so that both share
 one VDD rail, and its lines reach the core through a channel of met3 tracks
-on the left. The whole buffer takes 13090 um2, inside the bound of
+on the left. The input chopper is a row of its own under the input section,
+which took the core 5.3 um higher. The whole buffer takes 13465 um2, inside
+the bound of
 14,000 um2 that signoff/amidra_drawn.toml holds as a goal on
 amidra.area_um2. `make layout` also writes the LEF abstract of the top cell,
 build/layout/amidra.lef (pins on their own metal, the rest obstruction),
@@ -284,10 +298,12 @@ make test
 ```
 
 `.ci/run` on a clean clone with an empty HOME ran `make test` whole in
-9 min 3 s on 8 cores (2026-12-25), ending SIGNOFF PASS for the measurement
-tests, for the drawn cells (DRC, LVS, LEF, the area goal and the layout
-fault) and for signoff/amidra.toml (35 of 35 rows, all three faults caught).
-Its figures are the extracted column of the results table.
+11 min 34 s on 8 cores (2026-12-25), ending SIGNOFF PASS for the measurement
+tests, SIGNOFF PASS for the drawn cells (DRC, LVS, LEF, the area goal and
+the layout fault) and SIGNOFF OPEN for signoff/amidra.toml (51 of 52
+rows, every fault caught, model_settle open at ss_cold). `make flow` ran
+the sequencer's flow in it from an empty build/flow. Its figures are the
+extracted column of the results table.
 
 `make sim` runs the step testbench through `signoff sim` (defaults tt, 27 C,
 1.8 V, fast) and prints the step testbench's own figures for that point:
@@ -460,16 +476,16 @@ self-symmetric row between M9/M10 and their cascodes.
 
 ### 8.2 Results of the mode
 
-The table gives the chopped mode's own rows on the extracted layout, from the
-same run of `make test` as section 2 ({{CIDATE}}). chop_offset_fast and
-chop_offset_lp are the sigma over 30 fixed-seed mismatch samples at tt of the
-mean of OUT - INP in phase A and phase B at 0.9 V, each phase held by the
-testbench's sources (bench/chop_offset.spice). chop_plain_offset_fast and
-chop_plain_offset_lp are the phase-A offset of the same samples.
+The chopped mode's own rows are in the results table of section 2, from
+ron_chop to chop_kick, with model_chop and the sequencer's rows.
+chop_offset_fast and chop_offset_lp are the sigma over 30 fixed-seed
+mismatch samples at tt of the mean of OUT - INP in phase A and phase B at
+0.9 V, each phase held by the testbench's sources (bench/chop_offset.spice).
+chop_plain_offset_fast and chop_plain_offset_lp are the phase-A offset of the
+same samples. pm_chop and settle_chop are the loop and step rows with
+phase B held.
 
-{{CHOPTABLE}}
-
-The spread of a pair's mean is about {{RESID}} times smaller than the plain
+The spread of a pair's mean is about 170 times smaller than the plain
 offset. What is left comes from the cascodes, whose mismatch reaches OUT only
 through the output conductance of M7 and M8, and from the switches' own
 mismatch. The systematic offset (about -50 uV at tt, from the finite loop
@@ -491,12 +507,14 @@ bursts of nine cycles around the reset release and each fall of SAMPLE, and
 is stopped otherwise. function_chop_phase counts the acquisitions whose
 PHASE breaks the order A, B, A, ..., and chop_kick is the change of VBPC from
 10 ns before a swap to 1 ns before the next acquisition starts. The deck took
-{{FCTIME}} at ss_cold on the extraction, in the run above.
+111 s at ss_cold on the extraction, in the run above.
 
 The same deck prints the charge that a swap draws from the input source and
-the sequencer's own supply. At tt each swap drew {{SWAPFC}} fC from INP, which
-is {{SWAPNA}} nA at 1 MS/s. The sequencer drew {{BURSTPC}} pC from its supply
-over one burst of nine cycles and {{IDLENA}} nA with CLK stopped.
+the sequencer's own supply. At tt each swap drew 7.7 fC from INP, which
+is 7.7 nA at 1 MS/s. The sequencer drew 3.2 pC from its supply
+over one burst of nine cycles and 0.49 nA with CLK stopped. With CLK stopped
+it drew 14 nA at ss_cold, 4.7 nA at ff_hot and 347 nA at ss_hot; the ss_hot
+figure, above that of ff_hot, has not been traced to a cell.
 
 ### 8.3 Using the mode
 
@@ -538,12 +556,12 @@ simulation nor the flow's reports depend on an analog corner.
 
 | Row           | Bench | Limit       | Figure   | What it holds                                              |
 |---------------|-------|-------------|---------:|------------------------------------------------------------|
-| seq_failures  | seq   | at most 0   | {{SEQ}}  | failures of the Icarus testbench, 2 x 100,000 cycles        |
-| flow_setup    | flow  | at least 0  | {{SETUP}} | worst setup slack at 50 MHz, ss, -40 C, 1.60 V, 5 % derate  |
-| flow_hold     | flow  | at least 0  | {{HOLD}} | worst hold slack, ff, -40 C, 1.95 V, 5 % derate             |
-| flow_drc      | flow  | at most 0   | {{DRC}}  | violations left by the detailed router                      |
-| flow_unrouted | flow  | at most 0   | {{UNR}}  | signal nets with no routed wire                             |
-| flow_antenna  | flow  | at most 0   | {{ANT}}  | nets that break the antenna rule after routing              |
+| seq_failures  | seq   | at most 0   | 0  | failures of the Icarus testbench, 2 x 100,000 cycles        |
+| flow_setup    | flow  | at least 0  | 8.07 ns | worst setup slack at 50 MHz, ss, -40 C, 1.60 V, 5 % derate  |
+| flow_hold     | flow  | at least 0  | 0.239 ns | worst hold slack, ff, -40 C, 1.95 V, 5 % derate             |
+| flow_drc      | flow  | at most 0   | 0  | violations left by the detailed router                      |
+| flow_unrouted | flow  | at most 0   | 0  | signal nets with no routed wire                             |
+| flow_antenna  | flow  | at most 0   | 0  | nets that break the antenna rule after routing              |
 
 The testbench (tb/amidra_seq_tb.sv, run by scripts/seq_bench.tcl) runs two
 harnesses, DEAD = 1 and DEAD = 3, each from its own fixed seed for 100,000
@@ -555,7 +573,7 @@ testbench predicts every output at every edge and at every reset. A harness
 counts a failure for an X or Z on any output from the first reset on, CHA
 and CHB high together, a change of any output at an edge with SAMPLE high
 on either side of it (reset and the first close after release excepted, as
-the design review's minor finding M1 allows), any difference from the
+finding CM1 of doc/design_review.rst allows), any difference from the
 reference, and any situation that the run failed to meet: a swap each way,
 a return to phase A with CHOP low, a fall in phase A with CHOP low, the
 shortest spacing, two resets, a reset with SAMPLE high and one with both
@@ -572,7 +590,8 @@ clocks CLK at 20 ns with 5 % early and late derates, and budgets 10 ns for
 the SAR's inputs and for the outputs against the registers' mean clock
 arrival. The routed block holds 26 cells (5 flip-flops, 3 clock buffers and
 a dummy clock load, 3 input buffers, a hold delay on RST_N and 13 gates),
-beside 13 taps and 101 fill cells; the last run took 49 s on 3 threads.
+beside 13 taps and 101 fill cells; the flow took 93 s in the clean-clone CI
+run.
 scripts/flow_figures.tcl (the flow bench) reads the slacks by corner and the
 unrouted nets that the flow's final report hook writes
 (flow/final_figures.tcl), and the detailed router's DRC count and antenna
@@ -583,9 +602,10 @@ At the end of `make flow`, scripts/seq_netlist.tcl types the routed netlist
 out to build/seq/amidra_seq.spice as
 `.subckt amidra_seq VDDD VSSD CLK RST_N CHOP SAMPLE CHA CHB PHASE`: one
 instance for each of the 26 cells in the port order of the kit's
-sky130_fd_sc_hd.spice, a copy of each cell used with ad = as = 0.29 w and
+sky130_fd_sc_hd.spice, a renamed copy (seq_hd_*) of each cell used with
+ad = as = 0.29 w and
 pd = ps = 2 (w + 0.29) on each transistor (the kit's cells carry no
-junctions, design review, minor finding M2), and on each of the 29 nets a
+junctions, finding CM2 of doc/design_review.rst), and on each of the 29 nets a
 capacitor to VSSD of the flow's own extracted total from its SPEF (63 fF in
 all). It fails when CHA, CHB or PHASE is not driven straight from a
 flip-flop. `make seq-spice` (tests/seq_spice.tcl) simulates that netlist in
