@@ -153,25 +153,13 @@ CPH   phase  0 10f
 
 [pwl_lines VIN in $input_points]RIN   in     inp 1k
 XDUT  vdd 0 ibias vdd inp out out en cha chb amidra
-* the sampling switch's gate comes from the transistor bootstrap
-XSMP  out    top vdd 0 sample preset vpreset sar_sampler_boot cload={cload}
-
-[pwl_lines VPRE vpreset $preset_points]
-[pwl_lines VPG preset $preset_gate]
-[pwl_lines VSG sample $sample_gate]"
+[sampler_lines $preset_points $preset_gate $sample_gate]"
 
 puts $deck ".control
 tran 2n [time_text $stop] 0 2n
 let probe = v(top)
-compose close values [join [lmap time $close_times {format %.4fe-6 $time}]]
+[acquisition_lines $close_times $read_levels $early_us $sample_time $lsb_mv]
 compose swap values [join [lmap time $swap_times {format %.4fe-6 $time}]]
-compose level values [join $read_levels]
-let early_time = [format %.3fe-6 $early_us]
-let final_time = [format %.3fe-6 $sample_time] - 20n
-let lsb = [format %.4fe-3 $lsb_mv]
-.include measure/acquisition.inc
-echo err_lsb = \$&err_lsb
-echo follow_mv = \$&follow_mv
 
 * PHASE against the alternation A, B, A, ..., and the VBPC kick of each swap
 let phase_probe = v(phase) gt 0.5*v(vddd)

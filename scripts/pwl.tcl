@@ -1,5 +1,5 @@
 # ============================================================================
-# pwl.tcl -- piecewise-linear waveform helpers for deck generators
+# pwl.tcl -- waveform and SAR helpers for deck generators
 # ============================================================================
 
 # The sourcing script defines time_text, which formats a time in its unit,
@@ -29,4 +29,27 @@ proc pwl_lines {name node points} {
     }
     append text "+ )\n"
     return $text
+}
+
+# SAR sampler with the transistor bootstrap and its three control sources
+proc sampler_lines {preset_points preset_gate sample_gate} {
+    return "* the sampling switch's gate comes from the transistor bootstrap
+XSMP  out    top vdd 0 sample preset vpreset sar_sampler_boot cload={cload}
+
+[pwl_lines VPRE vpreset $preset_points]
+[pwl_lines VPG preset $preset_gate]
+[pwl_lines VSG sample $sample_gate]"
+}
+
+# control lines that read each acquisition early and late through
+# measure/acquisition.inc, times in us
+proc acquisition_lines {close_times levels early_us sample_us lsb_mv} {
+    return "compose close values [join [lmap time $close_times {format %.4fe-6 $time}]]
+compose level values [join $levels]
+let early_time = [format %.3fe-6 $early_us]
+let final_time = [format %.3fe-6 $sample_us] - 20n
+let lsb = [format %.4fe-3 $lsb_mv]
+.include measure/acquisition.inc
+echo err_lsb = \$&err_lsb
+echo follow_mv = \$&follow_mv"
 }
