@@ -159,13 +159,13 @@ in section 5.1, unless it is marked schematic or model.
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
 | FVF loop phase margin             | each loop, both ranges   | 74.5   | 74.6   | 78.5    | deg  | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Input offset sigma, fast range    | 30 samples, 3 corners    |        | 1.99   | {{OFFMAXF}}| mV   | extracted |
+| Input offset sigma, fast range    | 30 samples, 3 corners    |        | 1.99   | 2.09    | mV   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Input offset sigma, low-power     | 30 samples, 3 corners    |        | 1.86   | {{OFFMAXL}}| mV   | extracted |
+| Input offset sigma, low-power     | 30 samples, 3 corners    |        | 1.86   | 1.96    | mV   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Pair offset sigma, fast range     | chopped, 30 samples      |        | 11.3   | {{CHOPMAXF}}| uV   | extracted |
+| Pair offset sigma, fast range     | 30 samples, 3 corners    |        | 11.3   | 14.7    | uV   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
-| Pair offset sigma, low-power      | chopped, 30 samples      |        | 11.4   | {{CHOPMAXL}}| uV   | extracted |
+| Pair offset sigma, low-power      | 30 samples, 3 corners    |        | 11.4   | 14.0    | uV   | extracted |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
 | Input chopper on-resistance       | 0.75 to 1.05 V           | 162    | 470    | 1969    | Ohm  | schematic |
 +-----------------------------------+--------------------------+--------+--------+---------+------+-----------+
@@ -229,7 +229,7 @@ with these exceptions. The spread of the quiescent current, the unity-gain
 frequency and the typical gain and low-power phase margin at 0.9 V come from
 the model testbench's transistor runs in that same sign-off run. The offset
 sigma and the pair offset sigma at ss_cold and ff_hot come from ``make
-mismatch`` ({{MMDATE}}). The load resistance rows and the input chopper's
+mismatch`` (2026-12-25). The load resistance rows and the input chopper's
 on-resistance are schematic figures of the same sign-off run, and the model
 row is the model testbench's. Both phase margin rows include the phase-B
 rows (pm_chop) and the 30 mismatch samples at tt.

@@ -10,9 +10,9 @@ VDD pin current at that instant, at tt. After the cascode repair the buffer
 gave 0.43 on the schematic, and the drawn buffer gave 0.386 on its
 extraction, both the worse edge from ``make test``. The VBPC hold capacitor
 added later for the M7c headroom took the extracted figure to 0.380, and
-the power-down work left it at 0.381. The three attempts below
-did not reach 0.8 without breaking a row that is met, so the row stays on the
-pending list with its best figure.
+the power-down work left it at 0.381 and the choppers at 0.371. The three
+attempts below did not reach 0.8 without breaking a row that is met, so the
+row stays on the pending list with its best figure.
 
 1. Where the supply current goes
 --------------------------------

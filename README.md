@@ -87,45 +87,62 @@ model_settle misses at ss_cold and stands in signoff/pending, with the three
 recorded attempts of the note "Model settling at ss_cold with the choppers"
 in doc/.
 
-| Row                  | Limit         | Unit | tt      | ss_cold | ss_hot  | ff_hot  | schematic |
-|----------------------|---------------|------|--------:|--------:|--------:|--------:|----------:|
-| settle_fast          | at most 300   | ns   |    45.4 |    91.5 |    59.3 |    46.6 |      79.5 |
-| settle_lp            | at most 2500  | ns   |   404.8 |   539.6 |   589.1 |   433.9 |     483.6 |
-| iq_fast              | at most 130   | uA   |   104.4 |         |         |         |     109.7 |
-| iq_lp                | at most 16    | uA   |    13.4 |         |         |         |      14.1 |
-| pm_fast              | at least 55   | deg  |    68.9 |    71.4 |    67.9 |    69.5 |      69.8 |
-| pm_lp                | at least 55   | deg  |    64.4 |    69.6 |    62.8 |    63.0 |      66.2 |
-| gain_fast            | at least 46   | dB   |    73.4 |    74.6 |    70.9 |    70.9 |      69.2 |
-| gain_lp              | at least 46   | dB   |    73.3 |    73.8 |    72.1 |    71.6 |      69.7 |
-| fvf_pm               | at least 45   | deg  |    74.4 |    75.7 |    74.5 |    74.3 |      74.2 |
-| offset_fast          | at most 4     | mV   |    2.96 |         |         |         |      2.93 |
-| offset_lp            | at most 4     | mV   |    2.90 |         |         |         |      2.77 |
-| function_tt          | at most 1     | LSB  | 0.00068 |         |         |         |   0.00034 |
-| function             | at most 1     | LSB  | 0.00068 |  0.0020 | 0.00034 | 0.00034 |    0.0034 |
-| model_settle         | at most 15    | %    |     7.6 |    12.0 |     7.9 |     3.0 |           |
-| ce_fast              | at least 0.8  |      |   0.381 |         |         |         |     0.395 |
-| settle_fast_1v45     | at most 300   | ns   |   137.0 |   166.9 |   166.9 |   138.8 |     158.5 |
-| headroom_fast        | at least 50   | mV   |   110.3 |    60.7 |    68.7 |   153.6 |      61.8 |
-| headroom_lp          | at least 50   | mV   |   138.2 |   114.5 |    73.4 |    98.3 |      93.8 |
-| rac_fast             | 10 to 20      | kOhm |    13.5 |    14.5 |    16.0 |    12.0 |      16.0 |
-| rac_lp               | 75 to 135     | kOhm |    93.8 |   102.2 |   108.6 |    84.0 |     108.6 |
-| switch_share         | at most 5     | %    |    2.03 |   0.618 |    4.45 |    1.17 |      4.33 |
-| pm_open              | at least 45   | deg  |    52.2 |    58.2 |    51.1 |    51.0 |      55.1 |
-| function_follow      | at most 10    | mV   |   0.081 |   0.062 |   0.083 |   0.121 |     0.141 |
-| lp_ripple            | at most 0.293 | mV   |   0.001 |   0.001 |   0.003 |   0.001 |     0.002 |
-| boost_fast           | at least 150  | uA   |   204.4 |   158.5 |   171.6 |   197.5 |     156.1 |
-| source_headroom_fast | at least 50   | mV   |   400.3 |    71.6 |   236.7 |   715.2 |      91.4 |
-| noise_fast           | at most 88    | uV   |    59.2 |    46.3 |    67.3 |    66.8 |      74.3 |
-| noise_lp             | at most 88    | uV   |    57.1 |    42.2 |    65.4 |    68.4 |      78.5 |
-| iq_off               | at most 1     | uA   | 0.00062 | 0.00023 |  0.0017 |   0.054 |     0.053 |
-| iq_off_tt            | at most 0.1   | uA   | 0.00062 |         |         |         |   0.00047 |
-| wake_fast            | at most 3     | us   |    1.43 |    1.75 |    1.56 |    1.28 |      1.61 |
-| wake_lp              | at most 15    | us   |    5.69 |    7.78 |    6.56 |    4.88 |      7.34 |
-| model_replay         | at most 1     | LSB  |  0.0034 |  0.0034 |  0.0034 |  0.0034 |           |
-| settle_fast_mismatch | at most 300   | ns   |    66.5 |         |         |         |      57.5 |
-| pm_fast_mismatch     | at least 55   | deg  |    67.0 |         |         |         |      67.4 |
-| pm_lp_mismatch       | at least 55   | deg  |    61.2 |         |         |         |      63.1 |
-| iq_fast_mismatch     | at most 130   | uA   |   112.7 |         |         |         |     116.5 |
+| Row                    | Limit         | Unit | tt      | ss_cold | ss_hot  | ff_hot  | schematic |
+|------------------------|---------------|------|--------:|--------:|--------:|--------:|----------:|
+| settle_fast            | at most 300   | ns   |    63.7 |    80.2 |    73.9 |    65.2 |      72.9 |
+| settle_lp              | at most 2500  | ns   |   477.3 |   530.7 |   614.3 |   469.4 |     474.7 |
+| iq_fast                | at most 130   | uA   |   104.2 |         |         |         |     109.7 |
+| iq_lp                  | at most 16    | uA   |    13.4 |         |         |         |      14.1 |
+| pm_fast                | at least 55   | deg  |    65.8 |    68.0 |    64.4 |    67.4 |      67.4 |
+| pm_lp                  | at least 55   | deg  |    62.3 |    67.3 |    60.8 |    61.2 |      65.2 |
+| gain_fast              | at least 46   | dB   |    73.4 |    74.5 |    71.2 |    71.0 |      69.2 |
+| gain_lp                | at least 46   | dB   |    73.1 |    73.5 |    72.3 |    71.6 |      69.7 |
+| fvf_pm                 | at least 45   | deg  |    74.6 |    76.2 |    74.5 |    74.5 |      74.2 |
+| offset_fast            | at most 4     | mV   |    1.99 |         |         |         |      2.67 |
+| offset_lp              | at most 4     | mV   |    1.86 |         |         |         |      2.53 |
+| function_tt            | at most 1     | LSB  | 0.00068 |         |         |         |   0.00068 |
+| function               | at most 1     | LSB  | 0.00068 |   0.002 | 0.00034 |       0 |    0.0017 |
+| model_settle           | at most 15    | %    |    6.54 |    26.3 |    4.82 |    8.28 |           |
+| ce_fast                | at least 0.8  |      |   0.371 |         |         |         |     0.386 |
+| settle_fast_1v45       | at most 300   | ns   |   132.6 |   162.2 |   162.2 |   134.9 |     155.6 |
+| headroom_fast          | at least 50   | mV   |   110.3 |    60.7 |    76.0 |   153.6 |      61.8 |
+| headroom_lp            | at least 50   | mV   |   138.3 |   114.6 |    82.2 |    98.3 |      93.9 |
+| rac_fast               | 10 to 20      | kOhm |    13.5 |    14.5 |    16.0 |    12.0 |      16.0 |
+| rac_lp                 | 75 to 135     | kOhm |    93.8 |   102.2 |   108.6 |    84.0 |     108.6 |
+| switch_share           | at most 5     | %    |    2.03 |   0.618 |    4.45 |    1.17 |      4.33 |
+| pm_open                | at least 45   | deg  |    49.0 |    54.2 |    48.2 |    48.4 |      53.9 |
+| function_follow        | at most 10    | mV   |   0.081 |   0.063 |   0.083 |   0.120 |     0.141 |
+| lp_ripple              | at most 0.293 | mV   |   0.001 |   0.002 |   0.004 |   0.002 |     0.002 |
+| boost_fast             | at least 150  | uA   |   195.4 |   156.1 |   164.1 |   192.1 |     155.8 |
+| source_headroom_fast   | at least 50   | mV   |   398.0 |    70.9 |   235.7 |   712.4 |      90.8 |
+| noise_fast             | at most 88    | uV   |    60.5 |    51.7 |    71.8 |    67.4 |      76.7 |
+| noise_lp               | at most 88    | uV   |    57.5 |    43.2 |    66.3 |    68.5 |      78.7 |
+| iq_off                 | at most 1     | uA   | 0.00067 | 0.00027 |  0.0017 |   0.054 |     0.053 |
+| iq_off_tt              | at most 0.1   | uA   | 0.00067 |         |         |         |   0.00049 |
+| wake_fast              | at most 3     | us   |    1.42 |    1.73 |    1.59 |    1.28 |      1.57 |
+| wake_lp                | at most 15    | us   |    5.67 |    7.69 |    6.70 |    5.05 |      7.06 |
+| model_replay           | at most 1     | LSB  |  0.0034 |  0.0034 |  0.0034 |  0.0034 |           |
+| model_chop             | at most 0.5   | LSB  |  0.0017 |  0.0017 |  0.0017 |  0.0017 |           |
+| ron_chop               | at most 2500  | Ohm  |   469.7 |  1969.4 |  1035.6 |   162.5 |    1969.4 |
+| pm_chop                | at least 55   | deg  |    62.3 |    67.3 |    60.8 |    61.2 |      65.2 |
+| settle_chop            | at most 300   | ns   |    63.6 |    80.1 |    73.9 |    65.1 |      72.9 |
+| chop_offset_fast       | at most 88    | uV   |    11.3 |         |         |         |      12.7 |
+| chop_offset_lp         | at most 88    | uV   |    11.4 |         |         |         |      11.8 |
+| chop_plain_offset_fast | at most 4     | mV   |    1.99 |         |         |         |      2.67 |
+| chop_plain_offset_lp   | at most 4     | mV   |    1.86 |         |         |         |      2.53 |
+| function_chop          | at most 1     | LSB  | 0.00068 |   0.002 | 0.00034 |       0 |    0.0014 |
+| function_chop_phase    | at most 0     |      |       0 |       0 |       0 |       0 |         0 |
+| chop_kick              | at most 5     | mV   |    1.42 |    1.60 |    2.65 |    1.16 |      1.78 |
+| seq_failures           | at most 0     |      |       0 |         |         |         |           |
+| flow_setup             | at least 0    | ns   |    8.07 |         |         |         |           |
+| flow_hold              | at least 0    | ns   |   0.239 |         |         |         |           |
+| flow_drc               | at most 0     |      |       0 |         |         |         |           |
+| flow_unrouted          | at most 0     |      |       0 |         |         |         |           |
+| flow_antenna           | at most 0     |      |       0 |         |         |         |           |
+| settle_fast_mismatch   | at most 300   | ns   |    66.5 |         |         |         |      57.3 |
+| pm_fast_mismatch       | at least 55   | deg  |    63.6 |         |         |         |      66.1 |
+| pm_lp_mismatch         | at least 55   | deg  |    58.8 |         |         |         |      63.4 |
+| iq_fast_mismatch       | at most 130   | uA   |   111.0 |         |         |         |     116.7 |
 
 iq_off and iq_off_tt hold the VDD pin current with EN low in both ranges,
 with IBIAS delivering 1 uA and open, averaged over 3 us of transient. The
@@ -185,15 +202,17 @@ datasheet. The model testbench's idle runs of the extraction in the same
 sign-off run gave 86.9 to 115.0 uA in the fast range and 11.0 to 15.4 uA in
 the low-power range over the four corners (ss_cold lowest, ff_hot highest),
 and the 30 mismatch samples of iq_fast_mismatch ran from 97.2 to 111.0 uA at
-tt. `make mismatch` ({{MMDATE}}, on the extraction) gave these figures
+tt. `make mismatch` (2026-12-25, on the extraction) gave these figures
 outside CI.
 
 | Row                | Figure                                   | Limit        |
 |--------------------|------------------------------------------|--------------|
-| settle_lp_mismatch | 367.4 to 501.7 ns over 30 samples, tt    | at most 2500 |
-| iq_lp_mismatch     | 12.49 to 14.76 uA over 30 samples, tt    | at most 16   |
-| offset_fast        | sigma 3.12 mV at ss_cold, 2.88 at ff_hot | at most 4    |
-| offset_lp          | sigma 3.09 mV at ss_cold, 2.86 at ff_hot | at most 4    |
+| settle_lp_mismatch | 371.8 to 498.0 ns over 30 samples, tt    | at most 2500 |
+| iq_lp_mismatch     | 12.27 to 14.44 uA over 30 samples, tt    | at most 16   |
+| offset_fast        | sigma 2.09 mV at ss_cold, 1.96 at ff_hot | at most 4    |
+| offset_lp          | sigma 1.96 mV at ss_cold, 1.86 at ff_hot | at most 4    |
+| chop_offset_fast   | sigma 9.8 uV at ss_cold, 14.7 at ff_hot  | at most 88   |
+| chop_offset_lp     | sigma 10.5 uV at ss_cold, 14.0 at ff_hot | at most 88   |
 
 The chopper devices shifted the fixed-seed mismatch draws of every later
 device, so the 30 samples are a new set again. The offset sigma at tt went
@@ -490,8 +509,10 @@ offset. What is left comes from the cascodes, whose mismatch reaches OUT only
 through the output conductance of M7 and M8, and from the switches' own
 mismatch. The systematic offset (about -50 uV at tt, from the finite loop
 gain) has the same sign in both phases and stays in the pair mean, but not
-in its sigma. `make mismatch` ({{MMDATE}}, on the
-extraction) ran the same 30 samples at ss_cold and ff_hot: {{MMCHOP}}.
+in its sigma. `make mismatch` (2026-12-25, on the
+extraction) ran the same 30 samples at ss_cold and ff_hot: a pair sigma of 9.8 uV (fast) and 10.5 uV (low-power) at ss_cold and
+14.7 and 14.0 uV at ff_hot, against a plain sigma of 2.09 and 1.96 mV at
+ss_cold and 1.96 and 1.86 mV at ff_hot.
 
 function_chop runs the whole circuit: the extraction of amidra and the
 sequencer's standard cells from the routed netlist, each from its own supply
