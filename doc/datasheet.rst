@@ -602,5 +602,5 @@ transistors') is missed at ss_cold since the choppers were added, at
 and met at tt, ss_hot and ff_hot. Three recorded attempts are in "Model
 settling at ss_cold with the choppers", and the row stands in
 signoff/pending with that figure. Every other row is met at the four corners
-in CI and at the four crossings of ``make crossings`` ({{CROSSDATE}}). Antenna and density rules are
+in CI and at the four crossings of ``make crossings`` (2026-12-25). Antenna and density rules are
 not run, because the sign-off does not run them for this kit.

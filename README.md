@@ -236,19 +236,24 @@ acquisitions, with the second wake in the fast range 4 us before the first
 acquisition of its group.
 
 `make crossings` runs the block testbenches (bias, rload, fvf, headroom, loop,
-step, function and off) at four crossings outside CI: ss at -40 C and 1.98 V,
-ff at 85 C and 1.6 V, and slow transistors with low passives (ss, -40 C,
-1.6 V) and fast transistors with high passives (ff, 85 C, 1.98 V). Its last
-run (2026-12-25, on the extraction of the final drawing) met every row and
-printed "0 rows missed" (the stretch row ce_fast gave 0.37 to 0.40 and is
-not counted). The tightest figures were headroom_fast at 54.7 mV and
-headroom_lp at 50.8 mV (ff, 85 C, 1.6 V, OUT 1.05 V), boost_fast at
-153.6 uA (slow transistors, low passives), and pm_lp_mismatch at 57.0 deg
-and pm_open at 47.8 deg (fast transistors, high passives). The off state
-drew at most 0.054 uA (fast transistors, high passives), and the slowest
-wakes were 1.71 us (fast) and 7.52 us (low-power) at ss, -40 C, 1.98 V. An
-earlier run gave 30.2 mV for headroom_fast at ff, 85 C, 1.6 V, which the
-VBPC change of "Headroom misses at the crossings" in doc/ mended.
+step, function, off, ron_chop and function_chop) at four crossings outside
+CI: ss at -40 C and 1.98 V, ff at 85 C and 1.6 V, and slow transistors with
+low passives (ss, -40 C, 1.6 V) and fast transistors with high passives (ff,
+85 C, 1.98 V). Its last run (2026-12-25, on the extraction of the chopped
+buffer) met every row and printed "0 rows missed" (the stretch row ce_fast
+gave 0.36 to 0.39 and is not counted). The tightest figures were pm_open at
+45.2 deg (ss, -40 C, 1.98 V, and fast transistors with high passives),
+pm_lp_mismatch at 55.1 deg (the same two), boost_fast at 151.4 uA (slow
+transistors, low passives), headroom_fast at 56.7 mV (ss, -40 C, 1.98 V) and
+pm_chop at 57.9 deg (fast transistors, high passives). ron_chop reached
+1969 Ohm (slow transistors, low passives), function_chop 0.0034 LSB and
+chop_kick 1.95 mV. The off state drew at most 0.054 uA, and the slowest
+wakes were 1.63 us (fast) and 6.95 us (low-power) at ss, -40 C, 1.98 V.
+These margins are thinner than before the choppers (pm_open was 47.8 deg at
+its worst crossing). A schematic loop run at ss_cold, 10 pF, 0.9 V gave
+75.3 deg with the choppers, 77.1 deg with S_in 200 um wide and 78.1 deg on
+the tree before them, so the input chopper takes about 1.8 deg and the
+cascode and mirror switches about 1 deg.
 
 ## 3. Layout
 
