@@ -460,9 +460,9 @@ that review.
      - minor
      - The chopped deck clocks the sequencer in bursts of nine cycles
        around the reset release and each fall of SAMPLE, holds power-up and
-       three pairs, and was timed at ss_cold (111 s on the extraction in
+       three pairs, and was timed at ss_cold (142 s on the extraction in
        the clean-clone CI run).
-     - The CI time of the clean-clone run in the README (11 min 34 s).
+     - The CI time of the clean-clone run in the README (12 min 28 s).
    * - CM1
      - Reset, and the first close after its release, may change the phase
        while SAMPLE is high.

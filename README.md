@@ -322,7 +322,7 @@ make test
 ```
 
 `.ci/run` on a clean clone with an empty HOME ran `make test` whole in
-11 min 34 s on 8 cores (2026-12-25), ending SIGNOFF PASS for the measurement
+12 min 28 s on 8 cores (2026-12-25), ending SIGNOFF PASS for the measurement
 tests, SIGNOFF PASS for the drawn cells (DRC, LVS, LEF, the area goal and
 the layout fault) and SIGNOFF OPEN for signoff/amidra.toml (51 of 52
 rows, every fault caught, model_settle open at ss_cold). `make flow` ran
@@ -533,7 +533,7 @@ bursts of nine cycles around the reset release and each fall of SAMPLE, and
 is stopped otherwise. function_chop_phase counts the acquisitions whose
 PHASE breaks the order A, B, A, ..., and chop_kick is the change of VBPC from
 10 ns before a swap to 1 ns before the next acquisition starts. The deck took
-111 s at ss_cold on the extraction, in the run above.
+142 s at ss_cold on the extraction, in the run above.
 
 The same deck prints the charge that a swap draws from the input source and
 the sequencer's own supply. At tt each swap drew 7.7 fC from INP, which
@@ -616,7 +616,7 @@ clocks CLK at 20 ns with 5 % early and late derates, and budgets 10 ns for
 the SAR's inputs and for the outputs against the registers' mean clock
 arrival. The routed block holds 26 cells (5 flip-flops, 3 clock buffers and
 a dummy clock load, 3 input buffers, a hold delay on RST_N and 13 gates),
-beside 13 taps and 101 fill cells; the flow took 93 s in the clean-clone CI
+beside 13 taps and 101 fill cells; the flow took 83 s in the clean-clone CI
 run.
 scripts/flow_figures.tcl (the flow bench) reads the slacks by corner and the
 unrouted nets that the flow's final report hook writes
