@@ -22,7 +22,7 @@ a low-power range for the time between conversions.
 Features:
 
 * settles a full-scale 300 mV step on 10 pF to 0.1 % in 64 ns (tt) and at
-  most 81 ns over the corners, on the extracted layout
+  most 81 ns over the four sign-off corners, on the extracted layout
 * 104 uA quiescent current in the fast range and 13.4 uA in the low-power
   range (tt)
 * 1.6 to 1.98 V supply, -40 to 85 C, 0.75 to 1.05 V signal range
@@ -97,7 +97,11 @@ on OUT, and the power-down clamps of its own nodes.
 4. Operating conditions
 =======================
 
-Every figure in this datasheet holds over the conditions below.
+The buffer is specified over the conditions below. The figures of section 5
+were taken with the bootstrapped sampling switch of section 7.3, and their
+Min and Max columns cover the four sign-off corners only, unless a row names
+other conditions. Settling is slower elsewhere in these ranges (fast
+transistors at -40 C and 1.6 V) and with a switch nearer 500 Ohm.
 
 +--------------------------+-----------------------------------------------+
 | Condition                | Range                                         |
@@ -312,7 +316,8 @@ under 500 Ohm over 0.75 to 1.05 V. ``make ron`` gave at most 197 Ohm over the
 corners and the crossings with the behavioural gate level, and the transistor
 bootstrap of the function testbench held the gate at least 1.54 V above the
 input on the extraction. With the switch open the buffer stays stable on its
-own C_out (phase margin at least 51 deg).
+own C_out (phase margin at least 48.2 deg at the sign-off corners and
+45.2 deg at the crossings of ``make crossings``, on the extraction).
 
 7.4 Power-down
 --------------
@@ -358,9 +363,11 @@ Its pins are listed below.
 +--------+-----------+-----------------------------------------------------------+
 | RST_N  | input     | reset, asserted low at any time, released synchronously   |
 +--------+-----------+-----------------------------------------------------------+
-| CHOP   | input     | high: chopped mode, low: phase A held                     |
+| CHOP   | input     | high: chopped mode, low: phase A held, synchronous to CLK |
 +--------+-----------+-----------------------------------------------------------+
-| SAMPLE | input     | the SAR's acquisition, high while its switch is closed    |
+| SAMPLE | input     | the SAR's acquisition, high while its switch is closed,   |
+|        |           | synchronous to CLK, changing 0.5 to 10 ns after a rising  |
+|        |           | edge                                                      |
 +--------+-----------+-----------------------------------------------------------+
 | CHA    | output    | to the CHA pin of the buffer                              |
 +--------+-----------+-----------------------------------------------------------+

@@ -479,3 +479,22 @@ that review.
        the sign-off replaces a deck's copies of the kit's cells with the
        kit's own.
      - function_chop, function_chop_phase and chop_kick at every corner.
+
+8. Review of the datasheet
+==========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Figures claimed over every condition and switch, an open-switch
+       margin above section 5's, SAMPLE's timing unstated.
+     - minor
+     - Datasheet sections 4, 7.3 and 7.5 and README 8.4 state them.
+     - pm_open; flow_setup and flow_hold under flow/constraint.sdc.

@@ -565,7 +565,7 @@ clock and five flip-flops. Its ports are listed below.
 | CLK    | input     | the SAR's clock, at most 50 MHz                                            |
 | RST_N  | input     | reset, asserted low at any time, released synchronously                    |
 | CHOP   | input     | 1 chopped mode, 0 plain mode (phase A held), synchronous to CLK            |
-| SAMPLE | input     | the SAR's acquisition, high while its sampling switch is closed            |
+| SAMPLE | input     | the SAR's acquisition, high while its sampling switch is closed, synchronous to CLK, changing 0.5 to 10 ns after a rising edge |
 | CHA    | output    | phase A closed                                                             |
 | CHB    | output    | phase B closed                                                             |
 | PHASE  | output    | phase of the acquisition in progress (0 A, 1 B)                            |
