@@ -496,5 +496,6 @@ that review.
      - Figures claimed over every condition and switch, an open-switch
        margin above section 5's, SAMPLE's timing unstated.
      - minor
-     - Datasheet sections 4, 7.3 and 7.5 and README 8.4 state them.
-     - pm_open; flow_setup and flow_hold under flow/constraint.sdc.
+     - Datasheet sections 1, 4, 7.3 and 7.5 and README 8.4 state them.
+     - settle_fast and pm_open; flow_setup and flow_hold under
+       flow/constraint.sdc.
